@@ -1,0 +1,40 @@
+Eskarn compress bench
+* ==============================================================================
+* compress.sp: input 1 dB compression from a stepped single tone
+* ==============================================================================
+
+* The tone's EMF steps up by 2 dB every 10 ns, from -34 dBm available at the
+* first step. The budget code takes the fundamental over the last whole periods
+* of each step, so the gain at every level comes from one transient.
+
+.param state=0
+.param first_dbm=-34 step_db=2 dwell=10n
+.include $ROOT/bench/fixture.spice
+
+* ------------------------------------------------------------------------------
+* Device and supply
+* ------------------------------------------------------------------------------
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa 0 eskarn
+Xpkg supply vdd vss vssa 0 package
+Xctl att1 att2 att3 att4 att5 controls
+Vsup supply 0 {vdd}
+Ven  enable 0 {vdd}
+Ren  enable en 100
+
+* ------------------------------------------------------------------------------
+* Stepped tone, 50 ohm source and load
+* ------------------------------------------------------------------------------
+Benvelope envelope 0 V = sqrt(0.4 * pwr(10, (first_dbm + step_db * floor(time / dwell)) / 10))
+Bemf      emf 0 V = v(envelope) * sin(2 * 3.14159265358979 * 2.45e9 * time)
+Rsource   emf rfin 50
+Rload     rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(envelope) v(emf) v(rfout)
+tran 4p 160n 0 4p
+wrdata compress.dat v(envelope) v(emf) v(rfout)
+.endc
+.end

@@ -1,0 +1,33 @@
+* ==============================================================================
+* fixture.spice: package, supply feed and control pins
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Package
+* ------------------------------------------------------------------------------
+* VDD arrives through one bond wire. VSS and VSSA each return through 0.1 nH,
+* the package that the datasheet states. The bond's loss is kept noiseless
+* because it is the bench's, not the IP's.
+.subckt package supply VDD VSS VSSA ground
+Lbond supply bond 1n
+Rbond bond VDD 0.5 noisy=0
+Lvss  VSS  ground 0.1n
+Lvssa VSSA ground 0.1n
+.ends package
+
+* ------------------------------------------------------------------------------
+* Attenuator control pins at a static state
+* ------------------------------------------------------------------------------
+* Pin k is high when state >= k, so state n inserts the first n sections.
+.subckt controls ATT1 ATT2 ATT3 ATT4 ATT5
+Vatt1 drive1 0 {vdd*(state>=1)}
+Vatt2 drive2 0 {vdd*(state>=2)}
+Vatt3 drive3 0 {vdd*(state>=3)}
+Vatt4 drive4 0 {vdd*(state>=4)}
+Vatt5 drive5 0 {vdd*(state>=5)}
+Ratt1 drive1 ATT1 100 noisy=0
+Ratt2 drive2 ATT2 100 noisy=0
+Ratt3 drive3 ATT3 100 noisy=0
+Ratt4 drive4 ATT4 100 noisy=0
+Ratt5 drive5 ATT5 100 noisy=0
+.ends controls

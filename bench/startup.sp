@@ -1,0 +1,56 @@
+Eskarn startup bench
+* ==============================================================================
+* startup.sp: bias settling after a 10 us supply ramp
+* ==============================================================================
+
+* VDD and EN ramp together. Three currents are compared at 12 us against 40 us
+* (the supply, M1 through the VSSRF pin and the buffer's follower), each with its
+* own final value, and the worst is printed. A reference that never starts would
+* read the same small current twice, so the alive measure below needs the supply
+* current to pass half its 13.3 mA budget, and the printed figure depends on it.
+
+.param state=0
+.include $ROOT/bench/fixture.spice
+
+* ------------------------------------------------------------------------------
+* Device and supply
+* ------------------------------------------------------------------------------
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa lna_return eskarn
+Xpkg supply vdd vss vssa 0 package
+Xctl att1 att2 att3 att4 att5 controls
+Vsup supply 0 pwl(0 0 10u {vdd})
+Ren  supply en 100
+Vlna lna_return 0 0
+
+* ------------------------------------------------------------------------------
+* Ports, quiet
+* ------------------------------------------------------------------------------
+Rsource rfin 0 50
+Rload   rfout 0 50
+
+.control
+save i(vsup) i(vlna) @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 10n 40u
+
+let supply = -i(vsup)
+let lna = i(vlna)
+let follower = @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+
+meas tran alive when supply=6.65m cross=last
+meas tran supply_early find supply at=12u
+meas tran supply_final find supply at=40u
+meas tran lna_early find lna at=12u
+meas tran lna_final find lna at=40u
+meas tran follower_early find follower at=12u
+meas tran follower_final find follower at=40u
+
+let supply_error = 100 * abs(supply_early - supply_final) / supply_final
+let lna_error = 100 * abs(lna_early - lna_final) / lna_final
+let follower_error = 100 * abs(follower_early - follower_final) / follower_final
+let settle_error_pct = max(max(supply_error, lna_error), follower_error) + 0 * alive
+echo "supply_error_pct = $&supply_error"
+echo "lna_error_pct = $&lna_error"
+echo "follower_error_pct = $&follower_error"
+echo "settle_error_pct = $&settle_error_pct"
+.endc
+.end

@@ -1,0 +1,93 @@
+Eskarn steps bench
+* ==============================================================================
+* steps.sp: gain of the six attenuator states at 2.45 GHz
+* ==============================================================================
+
+* The six states run in one deck by alterparam and reset, so a mismatch sample
+* keeps its draw across them. Each gain is kept in a shell variable because a
+* reset starts a new plot.
+
+.param state=0
+.include $ROOT/bench/fixture.spice
+
+* ------------------------------------------------------------------------------
+* Device and supply
+* ------------------------------------------------------------------------------
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa 0 eskarn
+Xpkg supply vdd vss vssa 0 package
+Xctl att1 att2 att3 att4 att5 controls
+Vsup supply 0 {vdd}
+Ven  enable 0 {vdd}
+Ren  enable en 100
+
+* ------------------------------------------------------------------------------
+* Ports
+* ------------------------------------------------------------------------------
+Vsource emf 0 dc 0 ac 2
+Rsource emf rfin 50
+Rload   rfout 0 50
+
+.control
+save v(rfout)
+
+* ------------------------------------------------------------------------------
+* Six states
+* ------------------------------------------------------------------------------
+alterparam state = 0
+reset
+ac lin 1 2.45g 2.45g
+let gain = db(v(rfout))
+set gain0 = "$&gain"
+
+alterparam state = 1
+reset
+ac lin 1 2.45g 2.45g
+let gain = db(v(rfout))
+set gain1 = "$&gain"
+
+alterparam state = 2
+reset
+ac lin 1 2.45g 2.45g
+let gain = db(v(rfout))
+set gain2 = "$&gain"
+
+alterparam state = 3
+reset
+ac lin 1 2.45g 2.45g
+let gain = db(v(rfout))
+set gain3 = "$&gain"
+
+alterparam state = 4
+reset
+ac lin 1 2.45g 2.45g
+let gain = db(v(rfout))
+set gain4 = "$&gain"
+
+alterparam state = 5
+reset
+ac lin 1 2.45g 2.45g
+let gain = db(v(rfout))
+set gain5 = "$&gain"
+
+* ------------------------------------------------------------------------------
+* Steps
+* ------------------------------------------------------------------------------
+let steps = vector(5)
+let steps[0] = $gain0 - $gain1
+let steps[1] = $gain1 - $gain2
+let steps[2] = $gain2 - $gain3
+let steps[3] = $gain3 - $gain4
+let steps[4] = $gain4 - $gain5
+let total_db = $gain0 - $gain5
+let min_step_db = vecmin(steps)
+
+echo "state0_gain_db = $gain0"
+echo "step_db = $&steps[0]"
+echo "step_db = $&steps[1]"
+echo "step_db = $&steps[2]"
+echo "step_db = $&steps[3]"
+echo "step_db = $&steps[4]"
+echo "total_db = $&total_db"
+echo "min_step_db = $&min_step_db"
+.endc
+.end

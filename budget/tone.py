@@ -1,0 +1,81 @@
+# ==============================================================================
+# tone.py: single-tone amplitude and compression
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+from .dataio import DataError
+
+Z0 = 50.0
+
+
+def fundamental(time, signal, frequency, start, periods):
+    """Complex amplitude (peak) of the tone at frequency over whole periods from start.
+
+    The signal is taken as piecewise linear between its time points, as the
+    simulator's own interpolation has it, and the Fourier integral is exact
+    for that shape, so uneven time steps need no resampling.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    stop = start + periods / frequency
+    if periods < 1 or start < time[0] - 1e-15 or stop > time[-1] * (1 + 1e-9):
+        raise DataError(f"window {start:g} to {stop:g} s lies outside the run")
+
+    inside = (time > start) & (time < stop)
+    knots = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(knots, time, signal)
+    omega = 2 * math.pi * frequency
+    left, right = knots[:-1], knots[1:]
+    width = right - left
+    keep = width > 0
+    left, right, width = left[keep], right[keep], width[keep]
+    slope = (values[1:] - values[:-1])[keep] / width
+    base = values[:-1][keep]
+
+    # integral of (base + slope (t - left)) exp(-j omega t) over each piece
+    e_left = np.exp(-1j * omega * (left - start))
+    e_right = np.exp(-1j * omega * (right - start))
+    j_omega = 1j * omega
+    piece = (base * (e_left - e_right) / j_omega
+             + slope * ((e_left - e_right) / j_omega ** 2 - width * e_right / j_omega))
+    return 2 * np.sum(piece) / (stop - start)
+
+
+def available_dbm(emf_peak):
+    """Available power of a source of emf_peak volts behind Z0."""
+    return 10 * math.log10(emf_peak ** 2 / (8 * Z0) / 1e-3)
+
+
+def transducer_gain_db(output_peak, emf_peak):
+    """Power into the Z0 load against the source's available power."""
+    return 20 * math.log10(2 * abs(output_peak) / emf_peak)
+
+
+def sweep(input_dbm, gain_db, reference_points=2):
+    """The sweep in rising input power, and its small-signal gain.
+
+    The small-signal gain is the mean of the reference_points lowest inputs.
+    """
+    order = np.argsort(input_dbm)
+    power = np.asarray(input_dbm, dtype=float)[order]
+    gain = np.asarray(gain_db, dtype=float)[order]
+    if len(power) < reference_points + 1:
+        raise DataError("too few power steps for a compression point")
+    return power, gain, float(np.mean(gain[:reference_points]))
+
+
+def p1db(input_dbm, gain_db, reference_points=2):
+    """Input power where gain first falls 1 dB below its small-signal value.
+
+    Returns None when the gain never falls by 1 dB in the sweep.
+    """
+    power, gain, small_signal = sweep(input_dbm, gain_db, reference_points)
+    drop = small_signal - gain
+    for index in range(1, len(power)):
+        if drop[index] >= 1:
+            fraction = (1 - drop[index - 1]) / (drop[index] - drop[index - 1])
+            return float(power[index - 1] + fraction * (power[index] - power[index - 1]))
+    return None

@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -130 -100 -130 {}
+B 5 -122.5 -132.5 -117.5 -127.5 {name=IN dir=inout}
+T {IN} -95 -136 0 0 0.2 0.2 {}
+L 4 -120 -110 -100 -110 {}
+B 5 -122.5 -112.5 -117.5 -107.5 {name=OUT dir=inout}
+T {OUT} -95 -116 0 0 0.2 0.2 {}
+L 4 -120 -90 -100 -90 {}
+B 5 -122.5 -92.5 -117.5 -87.5 {name=S1 dir=in}
+T {S1} -95 -96 0 0 0.2 0.2 {}
+L 4 -120 -70 -100 -70 {}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=S2 dir=in}
+T {S2} -95 -76 0 0 0.2 0.2 {}
+L 4 -120 -50 -100 -50 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=S3 dir=in}
+T {S3} -95 -56 0 0 0.2 0.2 {}
+L 4 -120 -30 -100 -30 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=S4 dir=in}
+T {S4} -95 -36 0 0 0.2 0.2 {}
+L 4 -120 -10 -100 -10 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=S5 dir=in}
+T {S5} -95 -16 0 0 0.2 0.2 {}
+L 4 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=P1 dir=in}
+T {P1} -95 4 0 0 0.2 0.2 {}
+L 4 -120 30 -100 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=P2 dir=in}
+T {P2} -95 24 0 0 0.2 0.2 {}
+L 4 -120 50 -100 50 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=P3 dir=in}
+T {P3} -95 44 0 0 0.2 0.2 {}
+L 4 -120 70 -100 70 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=P4 dir=in}
+T {P4} -95 64 0 0 0.2 0.2 {}
+L 4 -120 90 -100 90 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=P5 dir=in}
+T {P5} -95 84 0 0 0.2 0.2 {}
+L 4 -120 110 -100 110 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=VSSA dir=inout}
+T {VSSA} -95 104 0 0 0.2 0.2 {}
+L 4 -120 130 -100 130 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=VSS dir=inout}
+T {VSS} -95 124 0 0 0.2 0.2 {}
+P 4 5 -100 -150 100 -150 100 150 -100 150 -100 -150 {}
+T {@symname} -40 -180 0 0 0.3 0.3 {}
+T {@name} 105 -150 0 0 0.2 0.2 {}
