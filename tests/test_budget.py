@@ -50,8 +50,8 @@ def test_passive_ahead_of_stage():
 def test_stage_order_matters():
     first, _ = cascade.cascade([(10.0, 3.0), (10.0, 6.0)])
     second, _ = cascade.cascade([(10.0, 6.0), (10.0, 3.0)])
-    assert first == pytest.approx(10 * math.log10(2 + (10 ** 0.6 - 1) / 10), abs=1e-9)
-    assert second == pytest.approx(10 * math.log10(10 ** 0.6 + (2 - 1) / 10), rel=1e-3)
+    assert first == pytest.approx(10 * math.log10(10 ** 0.3 + (10 ** 0.6 - 1) / 10), abs=1e-9)
+    assert second == pytest.approx(10 * math.log10(10 ** 0.6 + (10 ** 0.3 - 1) / 10), abs=1e-9)
     assert second > first
 
 

@@ -19,7 +19,7 @@ def write(path, names, columns):
         stream.write(BANNER)
         stream.write(" ".join(names) + "\n")
         for row in zip(*columns):
-            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+            stream.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
 def complex_columns(values):
@@ -31,14 +31,14 @@ def complex_columns(values):
 # ------------------------------------------------------------------------------
 # S21 = 3 - 1j (10 dB) and S12 = 0.05j (-26.02 dB) at every frequency, so
 # swapped ports show. S11 rises or falls across 2.4 to 2.5 GHz (rising and
-# falling cases), and S22 = -0.3 + 0.2j. K dips once, at 1 GHz (rising) or
+# falling cases) and holds 0.2 + 0.1j outside the band, and S22 = -0.3 + 0.2j. K dips once, at 1 GHz (rising) or
 # 8 GHz (falling).
 
 def two_port(name, rising):
     frequency = np.linspace(0.5e9, 10e9, 191)
     slope = (frequency - 2.45e9) / 0.05e9
-    s11 = (0.2 + 0.1j) * (1 + 0.1 * (slope if rising else -slope))
-    s11 = np.where(np.abs(frequency - 2.45e9) < 1, 0.2 + 0.1j, s11)
+    in_band = np.abs(frequency - 2.45e9) < 0.05e9 + 1
+    s11 = np.where(in_band, (0.2 + 0.1j) * (1 + 0.1 * (slope if rising else -slope)), 0.2 + 0.1j)
     s21 = np.full(frequency.shape, 3 - 1j)
     s12 = np.full(frequency.shape, 0.05j)
     dip = 1e9 if rising else 8e9
@@ -56,7 +56,7 @@ def two_port(name, rising):
 # 12 dB of gain below -20 dBm, falling 0.5 dB for each 2 dB above it, so the
 # gain is 1 dB down at -16 dBm exactly.
 
-def compress(name, first_dbm=-30, steps=10, periods_each=24, points=20):
+def compress(name, first_dbm=-26, steps=8, periods_each=10, points=64):
     time, envelope, emf, output = [], [], [], []
     period = 1 / TONE_HZ
     for index in range(steps):
