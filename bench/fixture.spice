@@ -3,6 +3,13 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+.include $ROOT/spice/inductors.spice
+.include $ROOT/spice/wireloads.spice
+.include $ROOT/spice/eskarn.spice
+
+* ------------------------------------------------------------------------------
 * Package
 * ------------------------------------------------------------------------------
 * VDD arrives through one bond wire. VSS and VSSA each return through 0.1 nH,

@@ -28,13 +28,15 @@ Rsource emf rfin 50 noisy=0
 Rload   rfout 0 50 noisy=0
 
 .control
-noise v(rfout) vsource lin 1 2.45g 2.45g
-let output_density = noise1.onoise_spectrum[0]
-
 ac lin 1 2.45g 2.45g
 let transfer = mag(v(rfout))
 let source_density = 4 * 1.380649e-23 * 290 * 50 * transfer^2
-let nf_db = 10 * log10((output_density^2 + source_density) / source_density)
+set source_density = "$&source_density"
+
+noise v(rfout) vsource lin 1 2.45g 2.45g
+setplot noise1
+let total_density = onoise_spectrum^2 + $source_density
+let nf_db = 10 * log10(total_density / $source_density)
 echo "nf_db = $&nf_db"
 .endc
 .end

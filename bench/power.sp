@@ -24,7 +24,8 @@ Rload   rfout 0 50
 .control
 save v(supply) i(vsup)
 tran 5n 5u
-meas tran power_w avg par('-v(supply)*i(vsup)') from=4u to=5u
+let supply_power = -v(supply) * i(vsup)
+meas tran power_w avg supply_power from=4u to=5u
 let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
 .endc

@@ -6,8 +6,8 @@ Eskarn startup bench
 * VDD and EN ramp together. Three currents are compared at 12 us against 40 us
 * (the supply, M1 through the VSSRF pin and the buffer's follower), each with its
 * own final value, and the worst is printed. A reference that never starts would
-* read the same small current twice, so the alive measure below needs the supply
-* current to pass half its 13.3 mA budget, and the printed figure depends on it.
+* read the same small current twice, so no figure is printed when the final
+* supply current is below half its 13.3 mA budget, and the run fails.
 
 .param state=0
 .include $ROOT/bench/fixture.spice
@@ -36,7 +36,6 @@ let supply = -i(vsup)
 let lna = i(vlna)
 let follower = @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
 
-meas tran alive when supply=6.65m cross=last
 meas tran supply_early find supply at=12u
 meas tran supply_final find supply at=40u
 meas tran lna_early find lna at=12u
@@ -47,10 +46,15 @@ meas tran follower_final find follower at=40u
 let supply_error = 100 * abs(supply_early - supply_final) / supply_final
 let lna_error = 100 * abs(lna_early - lna_final) / lna_final
 let follower_error = 100 * abs(follower_early - follower_final) / follower_final
-let settle_error_pct = max(max(supply_error, lna_error), follower_error) + 0 * alive
+let settle_error_pct = max(max(supply_error, lna_error), follower_error)
 echo "supply_error_pct = $&supply_error"
 echo "lna_error_pct = $&lna_error"
 echo "follower_error_pct = $&follower_error"
-echo "settle_error_pct = $&settle_error_pct"
+
+if supply_final < 6.65m
+  echo "startup: final supply current $&supply_final A is below half its budget"
+else
+  echo "settle_error_pct = $&settle_error_pct"
+end
 .endc
 .end

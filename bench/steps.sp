@@ -72,21 +72,21 @@ set gain5 = "$&gain"
 * ------------------------------------------------------------------------------
 * Steps
 * ------------------------------------------------------------------------------
-let steps = vector(5)
-let steps[0] = $gain0 - $gain1
-let steps[1] = $gain1 - $gain2
-let steps[2] = $gain2 - $gain3
-let steps[3] = $gain3 - $gain4
-let steps[4] = $gain4 - $gain5
+let step1 = $gain0 - $gain1
+let step2 = $gain1 - $gain2
+let step3 = $gain2 - $gain3
+let step4 = $gain3 - $gain4
+let step5 = $gain4 - $gain5
+compose steps values $&step1 $&step2 $&step3 $&step4 $&step5
 let total_db = $gain0 - $gain5
 let min_step_db = vecmin(steps)
 
 echo "state0_gain_db = $gain0"
-echo "step_db = $&steps[0]"
-echo "step_db = $&steps[1]"
-echo "step_db = $&steps[2]"
-echo "step_db = $&steps[3]"
-echo "step_db = $&steps[4]"
+echo "step_db = $&step1"
+echo "step_db = $&step2"
+echo "step_db = $&step3"
+echo "step_db = $&step4"
+echo "step_db = $&step5"
 echo "total_db = $&total_db"
 echo "min_step_db = $&min_step_db"
 .endc

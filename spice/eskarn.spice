@@ -24,10 +24,10 @@ Xatt RFIN attout s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSS atten
 * ------------------------------------------------------------------------------
 * LNA with its lumped inductors
 * ------------------------------------------------------------------------------
-Xlg  attout lnain ind_q10 l=2.2n
+Xlg  attout lnain ind_q10 l=4.7n
 Xlna lnain lnasrc tank ilna VDD VSS lna_core
-Xls  lnasrc VSSRF ind_q10 l=0.35n
-Xld  VDD tank     ind_q10 l=2.0n
+Xls  lnasrc VSSRF ind_q10 l=0.15n
+Xld  VDD tank     ind_q10 l=3.2n
 
 * ------------------------------------------------------------------------------
 * Output buffer and bias
