@@ -11,9 +11,19 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all netlists sim test unit signoff pending target clean
+.PHONY: all deps netlists sim test unit signoff pending target clean
 
 all: netlists
+
+# ------------------------------------------------------------------------------
+# Python packages of the budget code
+# ------------------------------------------------------------------------------
+
+deps: build/.deps
+
+build/.deps: requirements.txt | build/xschem
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -23,6 +33,7 @@ netlists: $(NETLISTS)
 
 # undo_type memory keeps parallel xschem runs from colliding on their undo files
 build/xschem/%.spice: xschem/%.sch xschem/%.sym | build/xschem
+	mkdir -p $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
@@ -34,12 +45,12 @@ build/xschem:
 # Main job: whole chain at the typical corner
 # ------------------------------------------------------------------------------
 
-sim: netlists
+sim: deps netlists
 	signoff sim signoff/eskarn.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim
 	cat build/sim/spec/table.md
 
 # LNA target input impedance from the attenuator's own two-port, every corner
-target: netlists
+target: deps netlists
 	signoff sim signoff/eskarn.toml atten -j $(JOBS) --out build/target
 
 # ------------------------------------------------------------------------------
@@ -48,10 +59,10 @@ target: netlists
 
 test: unit signoff pending
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: deps netlists
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -28,6 +28,8 @@ Vlna lna_return 0 0
 Rsource rfin 0 50
 Rload   rfout 0 50
 
+.option method=gear
+
 .control
 save i(vsup) i(vlna) @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 10n 40u

@@ -38,20 +38,34 @@ Xbias EN ilna ibuf VDD VSS bias
 * ------------------------------------------------------------------------------
 * Supply decoupling
 * ------------------------------------------------------------------------------
-* 11 MIM units of 30 x 30 um, about 20 pF, hold VDD against the 1 nH supply bond.
-* Without them the bond returns part of the tank and follower signal current in
-* series with the tank, a feedback path above the band.
-XCdec1  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec2  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec3  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec4  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec5  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec6  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec7  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec8  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec9  VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec10 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec11 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Eleven MIM units of 30 x 30 um (about 20 pF) hold VDD against the supply bond,
+* which would otherwise return part of the tank and follower current in series
+* with the tank. With a 1 nH bond they resonate near 1.1 GHz, so a second bank
+* of the same size sits behind 2 ohm to damp that resonance.
+XCdec1  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec2  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec3  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec4  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec5  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec6  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec7  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec8  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec9  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec10 VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdec11 VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+XRdamp   VDD   vdamp sky130_fd_pr__res_generic_po w=20 l=0.8
+XCdamp1  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp2  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp3  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp4  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp5  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp6  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp7  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp8  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp9  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp10 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp11 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, one group a block

@@ -33,7 +33,7 @@ C {sky130_fd_pr/res_high_po.sym} -250 100 0 0 {name=R1 W=0.35 L=25 model=res_hig
 C {devices/lab_pin.sym} -250 70 0 0 {name=l13 lab=IBIAS}
 C {devices/lab_pin.sym} -250 130 0 0 {name=l14 lab=GATE}
 C {devices/lab_pin.sym} -270 100 0 0 {name=l15 lab=VSS}
-T {gate bias, low noise} -210 140 0 0 0.2 0.2 {}
+T {26 k, above 20 k for noise} -210 140 0 0 0.2 0.2 {}
 T {R1 (Cdc + Cgs) near 0.16 us, so M1 settles within 2 us of the supply ramp} -400 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 450 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 420 0 0 {name=l16 lab=IN}
@@ -70,8 +70,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=C9 model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 300 -430 0 0 {name=l35 lab=OUT}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l36 lab=VDD}
 T {tank trim} 340 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -400 0 0 {name=R3 W=2.85 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 -400 0 0 {name=R3 W=2.85 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -430 0 0 {name=l37 lab=OUT}
 C {devices/lab_pin.sym} 500 -370 0 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l39 lab=VSS}
-T {de-Q, sets gain} 540 -360 0 0 0.2 0.2 {}
+T {314 ohm de-Q, holds K above 1} 540 -360 0 0 0.2 0.2 {}
