@@ -61,7 +61,7 @@ or test of this project that covers it. No limit was eased for any of them.
    * - R6
      - A gate bias resistor of 3 to 5 kohm adds up to 1 to the noise factor.
      - serious
-     - The gate bias resistor is 24 kohm of res_high_po.
+     - The gate bias resistor is 26 kohm of res_high_po.
      - ``noise`` bench, row ``nf_db`` at ss_hot
    * - R7
      - With ATT1 driving the section next to Lg, the untuned line ahead of the

@@ -1,0 +1,101 @@
+# Eskarn
+
+Eskarn is a 2.4 GHz receive front-end IP for an ISM-band transceiver on SKY130.
+A five-section switched pi attenuator sits between the 50 ohm antenna port and a
+single-ended cascode LNA with inductive source degeneration, and a source follower
+drives the 50 ohm mixer input. A constant-gm reference biases the LNA through a
+replica of its input device, so gm and the real part of the input impedance hold
+over temperature. Every block is transistors on the kit's devices. Lg, Ls and Ld
+are lumped inductors with a Q of 10, placed outside the core.
+
+```
+           ATT1..ATT5               EN
+               |                     |
+        +------v------+        +-----v------+
+        | sw_driver x5|        |    bias    |  constant gm, start-up
+        +------+------+        +--+------+--+
+               | S, P             | ILNA | IBUF
+RFIN ---[ atten: sections 1..5 ]--Lg--[ lna_core ]--+--[ buffer ]--- RFOUT
+             shunt arms to VSSA        |        |    |
+                                       Ls       Ld to VDD
+                                       |
+                                     VSSRF
+```
+
+## 1 Pins
+
+The top cell `eskarn` (spice/eskarn.spice) has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | in | 50 ohm antenna port, DC tied to VSSA inside |
+| RFOUT | out | 50 ohm output to the mixer, AC coupled |
+| ATT1..ATT5 | in | attenuator control, thermometer code; ATTk high inserts section k, counted from RFIN |
+| EN | in | high enables the bias; low powers every current down |
+| VDD | supply | 1.8 V, 1.62 to 1.98 V |
+| VSS | supply | ground of the bias, drivers, LNA and buffer, and the only substrate tap |
+| VSSA | supply | ground of the attenuator's shunt arms, placed beside RFIN |
+| VSSRF | supply | package ground at the far end of Ls, reached by the LNA source's own down-bonds |
+
+Ls is 0.15 nH from M1's source to the package ground, and VSSRF must not be
+joined to VSS on the chip. With down-bonds of about 0.6 nH each, four in parallel
+are needed before their mutual inductance is counted. Lg is 4.7 nH and Ld is
+3.2 nH. The supply decoupling (about 20 pF, with a second 20 pF bank behind 2 ohm
+that damps the bond resonance) is part of the top cell.
+
+## 2 Results
+
+The table below is spec/table.md of the run `signoff run signoff/eskarn.toml`
+made by the CI job (`bash .ci/run`) of 2026-12-24. Every figure comes from the
+schematic, since no block is drawn yet, over the four corners of the
+specification (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V
+and -40 C). The verdict of that run is SIGNOFF OPEN, and the rows that are
+missed stand in signoff/pending.
+
+RESULTS_TABLE
+
+The typical corner's figures in the 0 dB state, from spec/values.csv of the same
+run, are given below.
+
+TT_TABLE
+
+## 3 Tools
+
+The project needs the tools below, on PATH.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| xschem | netlists the leaf cells with the kit's xschemrc |
+| ngspice 45 | every bench |
+| sky130A under PDK_ROOT | models and xschem symbols |
+| Python 3.11 | budget code and its tests, with the packages of requirements.txt |
+
+## 4 Use
+
+Two commands do all the set-up, each installing the Python packages first. The
+first runs the main job, the whole chain at the typical corner, and prints its
+table. The second passes the tests: the budget code's known answers,
+`signoff run` on each configuration in signoff/, and a print of signoff/pending.
+
+```
+make sim
+make test
+```
+
+`make target` prints the attenuator's output impedance in state 0 at every
+corner, with the LNA input impedance that conjugates it.
+
+## 5 Files
+
+The project is laid out as follows.
+
+| Path | Content |
+|---|---|
+| xschem/ | leaf cells atten, sw_driver, bias, lna_core and buffer, with the scripts that typed out atten and bias |
+| spice/ | top cell, lumped inductors and estimated wire loads |
+| bench/ | ngspice benches and their shared fixture |
+| budget/ | budget code: pads, Friis cascade, S-parameters, tone figures |
+| tests/ | known-answer tests, with the cases the project writes in tests/cases/ |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | design review table and notes on design failures |
