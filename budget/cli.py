@@ -77,6 +77,7 @@ def command_target(args):
     show("zout_imag_ohm", impedance.imag)
     show("target_real_ohm", target.real)
     show("target_imag_ohm", target.imag)
+    show("available_loss_db", sparam.available_loss_db(network, args.freq))
 
 
 # ------------------------------------------------------------------------------

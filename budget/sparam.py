@@ -86,3 +86,10 @@ def output_impedance(network, frequency, source=Z0):
 def target_input_impedance(network, frequency, source=Z0):
     """The input impedance that the next stage must present: the conjugate of port 2's."""
     return output_impedance(network, frequency, source).conjugate()
+
+
+def available_loss_db(network, frequency):
+    """Loss of available power from a Z0 source at port 1 to port 2."""
+    s = network.s[at(network, frequency)]
+    gain = abs(s[1, 0]) ** 2 / (1 - abs(s[1, 1]) ** 2)
+    return float(-10 * np.log10(gain))

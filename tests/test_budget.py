@@ -104,6 +104,20 @@ def test_output_impedance_of_series_resistor():
     assert sparam.output_impedance(network, 2.45e9) == pytest.approx(100 + 0j)
 
 
+def test_available_loss_of_series_resistor():
+    # 50 ohm in series halves the available power
+    network = sparam.skrf.Network(frequency=sparam.skrf.Frequency.from_f([2.45e9], unit="Hz"),
+                                  s=np.array([[[1 / 3, 2 / 3], [2 / 3, 1 / 3]]]), z0=50)
+    assert sparam.available_loss_db(network, 2.45e9) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_available_loss_of_matched_pad():
+    gain = 10 ** (-6 / 20)
+    network = sparam.skrf.Network(frequency=sparam.skrf.Frequency.from_f([2.45e9], unit="Hz"),
+                                  s=np.array([[[0, gain], [gain, 0]]], dtype=complex), z0=50)
+    assert sparam.available_loss_db(network, 2.45e9) == pytest.approx(6.0, abs=1e-9)
+
+
 def test_target_is_conjugate_of_capacitive_output():
     # a shunt 1 pF at port 2 behind a through line: port 2 sees 50 ohm || 1 pF
     frequency = 2.45e9

@@ -6,7 +6,7 @@ j27.1 ohm at tt. The series switches' junctions and channels and the off shunt
 arms put about 2 pF on the line, not 1 pF, and 50 ohm behind a shunt
 capacitance is capacitive.
 
-Fix: the LNA is tuned to the conjugate, 25.7 + j27.1 ohm. Lg therefore cancels
+Fix: the LNA is tuned to the conjugate, 25.6 + j27.1 ohm. Lg therefore cancels
 Cgs, the DC block and the line's reactance together, and sits at 4.7 nH with Ls
 at 0.15 nH. Its Q = 10 loss (7.2 ohm) is the largest single noise term of the
 chain at tt.
