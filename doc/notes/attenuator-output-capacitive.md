@@ -8,5 +8,5 @@ capacitance is capacitive.
 
 Fix: the LNA is tuned to the conjugate, 25.6 + j27.1 ohm. Lg therefore cancels
 Cgs, the DC block and the line's reactance together, and sits at 4.7 nH with Ls
-at 0.15 nH. Its Q = 10 loss (7.2 ohm) is the largest single noise term of the
+at 0.15 nH. Its Q = 10 loss (7.2 ohm) is one of the two largest noise terms of the
 chain at tt.

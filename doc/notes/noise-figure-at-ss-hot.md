@@ -10,6 +10,7 @@ bench of ``make target``, is 2.94 dB at tt and 3.97 dB at ss_hot, against 1.2
 and 1.6 dB in the plan's budget, because five 4.5 ohm switches in series are
 already about 1.5 dB and the junctions are lossy in the kit's model.
 
-Fix: not found yet. A series width sweep from 100 to 300 um gave the least loss
-near 200 um, and M1 wider than 1 mm at the same current was worse. The row
-stands in signoff/pending for the corner work.
+Fix: not found yet. A sweep of the series switch width from 100 to 300 um, in a
+block bench kept outside the project, gave the least loss near 200 um. Sizing
+runs of the chain with M1 wider than 1 mm at the same current gave a higher
+noise figure. The row stands in signoff/pending for the corner work.
