@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -98,8 +99,21 @@ def function(name, periods_each=24, points=20):
     write(HERE / name / "function.dat", names, [np.array(column) for column in rows.values()])
 
 
+# ------------------------------------------------------------------------------
+# Good halves of the broken cases
+# ------------------------------------------------------------------------------
+# missing_port has port 1 alone, and garbled pairs a good port 2 with the
+# hand-written garbled port 1.
+
+def broken_cases():
+    (HERE / "missing_port").mkdir(exist_ok=True)
+    shutil.copy(HERE / "sparam_rising" / "port1.dat", HERE / "missing_port" / "port1.dat")
+    shutil.copy(HERE / "sparam_rising" / "port2.dat", HERE / "garbled" / "port2.dat")
+
+
 if __name__ == "__main__":
     two_port("sparam_rising", rising=True)
     two_port("sparam_falling", rising=False)
+    broken_cases()
     compress("compress_known")
     function("function_known")
