@@ -6,30 +6,13 @@ import json
 import sys
 from pathlib import Path
 
-# ------------------------------------------------------------------------------
-# Section table
-# ------------------------------------------------------------------------------
-# Per section: series res_generic_po length, shunt res_high_po width and length,
-# series and shunt switch widths. Fingers are 5 um wide.
-DEFAULT = {
-    "series_length": [4.05, 4.05, 4.05, 4.05, 4.05],
-    "shunt_width":   [5.73] * 5,
-    "shunt_length":  [1.0] * 5,
-    "shunt_copies":  [1] * 5,
-    "series_switch": [200] * 5,
-    "shunt_switch":  [60] * 5,
-    "gate_length":   12,
-    "bleed_length":  20,
-    "series_width":  5,
-}
 FINGER = 5.0
 
 
 def table():
-    values = dict(DEFAULT)
+    """Section table: per-section resistor sizes, switch widths and size reasons."""
     source = sys.argv[2] if len(sys.argv) > 2 else Path(__file__).resolve().parent / "atten_values.json"
-    values.update(json.load(open(source)))
-    return values
+    return json.load(open(source))
 
 
 def number(value):
@@ -140,11 +123,11 @@ def build(values):
 
 values = table()
 reasons = {
-    "series": values.get("series_reason", ["series arm, 6.3 dB pad"] * 5),
-    "series_switch": values.get("series_switch_reason", ["bypass, loss against line C"] * 5),
-    "shunt": values.get("shunt_reason", ["arm less switch on-resistance"] * 5),
-    "shunt_switch": values.get("shunt_switch_reason", ["on-resistance near 10 % of arm"] * 5),
-    "gate": values.get("gate_reason", "gate follows the RF swing"),
+    "series": values["series_reason"],
+    "series_switch": values["series_switch_reason"],
+    "shunt": values["shunt_reason"],
+    "shunt_switch": values["shunt_switch_reason"],
+    "gate": values["gate_reason"],
 }
 target = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent / "atten.sch"
 open(target, "w").write(build(values))

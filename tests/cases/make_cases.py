@@ -32,8 +32,8 @@ def complex_columns(values):
 # ------------------------------------------------------------------------------
 # S21 = 3 - 1j (10 dB) and S12 = 0.05j (-26.02 dB) at every frequency, so
 # swapped ports show. S11 rises or falls across 2.4 to 2.5 GHz (rising and
-# falling cases) and holds 0.2 + 0.1j outside the band, and S22 = -0.3 + 0.2j. K dips once, at 1 GHz (rising) or
-# 8 GHz (falling).
+# falling cases) and holds 0.2 + 0.1j outside the band, and S22 = -0.3 + 0.2j.
+# K dips once, at 1 GHz (rising) or 8 GHz (falling).
 
 def two_port(name, rising):
     frequency = np.linspace(0.5e9, 10e9, 191)
