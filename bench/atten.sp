@@ -4,8 +4,9 @@ Eskarn attenuator two-port bench
 * ==============================================================================
 
 * The attenuator's own two-port in a state, with its drivers and the package
-* grounds as in the top. The budget code turns it into the output impedance
-* that the LNA must conjugate.
+* grounds as in the chain. Port 2 is referred to the board ground, where Ls
+* returns the LNA's input loop. The budget code turns the two-port into the
+* load that matches RFIN.
 
 .param state=0
 .include $ROOT/bench/fixture.spice
@@ -13,16 +14,10 @@ Eskarn attenuator two-port bench
 * ------------------------------------------------------------------------------
 * Attenuator with its drivers
 * ------------------------------------------------------------------------------
-Xdrv1 att1 s1 p1 vdd vss sw_driver
-Xdrv2 att2 s2 p2 vdd vss sw_driver
-Xdrv3 att3 s3 p3 vdd vss sw_driver
-Xdrv4 att4 s4 p4 vdd vss sw_driver
-Xdrv5 att5 s5 p5 vdd vss sw_driver
-Xatt  rfin rfout s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 vssa vss atten
-Xw    rfin rfout s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 vss wires_atten
-Xpkg  supply vdd vss vssa 0 package
-Xctl  att1 att2 att3 att4 att5 controls
-Vsup  supply 0 {vdd}
+Xatt rfin rfout att1 att2 att3 att4 att5 vdd vss vssa vssb attenuator
+Xpkg supply vdd vss vssa vssb 0 package
+Xctl att1 att2 att3 att4 att5 controls
+Vsup supply 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Ports
@@ -39,11 +34,13 @@ option numdgt=12
 save v(rfin) v(rfout)
 
 ac lin 3 2.4g 2.5g
-wrdata port1.dat v(rfin) v(rfout)
+let port2 = v(rfout)
+wrdata port1.dat v(rfin) port2
 
 alter @vport1[acmag] = 0
 alter @vport2[acmag] = 2
 ac lin 3 2.4g 2.5g
-wrdata port2.dat v(rfin) v(rfout)
+let port2 = v(rfout)
+wrdata port2.dat v(rfin) port2
 .endc
 .end

@@ -14,8 +14,8 @@ Eskarn compress bench
 * ------------------------------------------------------------------------------
 * Device and supply
 * ------------------------------------------------------------------------------
-Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa 0 eskarn
-Xpkg supply vdd vss vssa 0 package
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb 0 eskarn
+Xpkg supply vdd vss vssa vssb 0 package
 Xctl att1 att2 att3 att4 att5 controls
 Vsup supply 0 {vdd}
 Ven  enable 0 {vdd}
@@ -27,14 +27,15 @@ Ren  enable en 100
 Benvelope envelope 0 V = sqrt(0.4 * pwr(10, (first_dbm + step_db * floor(time / dwell)) / 10))
 Bemf      emf 0 V = v(envelope) * sin(2 * 3.14159265358979 * 2.45e9 * time)
 Rsource   emf rfin 50
-Rload     rfout 0 50
+Rload     rfout vss 50
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(envelope) v(emf) v(rfout)
+save v(envelope) v(emf) v(rfout) v(vss)
 tran 4p 160n 0 4p
-wrdata compress.dat v(envelope) v(emf) v(rfout)
+let output = v(rfout) - v(vss)
+wrdata compress.dat v(envelope) v(emf) output
 .endc
 .end

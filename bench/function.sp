@@ -13,8 +13,8 @@ Eskarn function bench
 * ------------------------------------------------------------------------------
 * Device and supply
 * ------------------------------------------------------------------------------
-Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa 0 eskarn
-Xpkg supply vdd vss vssa 0 package
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb 0 eskarn
+Xpkg supply vdd vss vssa vssb 0 package
 Vsup supply 0 {vdd}
 Ven  enable 0 {vdd}
 Ren  enable en 100
@@ -38,14 +38,15 @@ Ratt5 drive5 att5 100
 * ------------------------------------------------------------------------------
 Vsource emf 0 sin(0 6.32456m 2.45g)
 Rsource emf rfin 50
-Rload   rfout 0 50
+Rload   rfout vss 50
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(emf) v(rfout) v(att1) v(att2) v(att3) v(att4) v(att5)
+save v(emf) v(rfout) v(vss) v(att1) v(att2) v(att3) v(att4) v(att5)
 tran 4p 155n 0 4p
-wrdata function.dat v(emf) v(rfout) v(att1) v(att2) v(att3) v(att4) v(att5)
+let output = v(rfout) - v(vss)
+wrdata function.dat v(emf) output v(att1) v(att2) v(att3) v(att4) v(att5)
 .endc
 .end

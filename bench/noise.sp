@@ -13,8 +13,8 @@ Eskarn noise bench
 * ------------------------------------------------------------------------------
 * Device and supply
 * ------------------------------------------------------------------------------
-Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa 0 eskarn
-Xpkg supply vdd vss vssa 0 package
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb 0 eskarn
+Xpkg supply vdd vss vssa vssb 0 package
 Xctl att1 att2 att3 att4 att5 controls
 Vsup supply 0 {vdd}
 Ven  enable 0 {vdd}
@@ -25,15 +25,15 @@ Ren  enable en 100 noisy=0
 * ------------------------------------------------------------------------------
 Vsource emf 0 dc 0 ac 1
 Rsource emf rfin 50 noisy=0
-Rload   rfout 0 50 noisy=0
+Rload   rfout vss 50 noisy=0
 
 .control
 ac lin 1 2.45g 2.45g
-let transfer = mag(v(rfout))
+let transfer = mag(v(rfout) - v(vss))
 let source_density = 4 * 1.380649e-23 * 290 * 50 * transfer^2
 set source_density = "$&source_density"
 
-noise v(rfout) vsource lin 1 2.45g 2.45g
+noise v(rfout,vss) vsource lin 1 2.45g 2.45g
 setplot noise1
 let total_density = onoise_spectrum^2 + $source_density
 let nf_db = 10 * log10(total_density / $source_density)

@@ -15,8 +15,8 @@ Eskarn startup bench
 * ------------------------------------------------------------------------------
 * Device and supply
 * ------------------------------------------------------------------------------
-Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa lna_return eskarn
-Xpkg supply vdd vss vssa 0 package
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb lna_return eskarn
+Xpkg supply vdd vss vssa vssb 0 package
 Xctl att1 att2 att3 att4 att5 controls
 Vsup supply 0 pwl(0 0 10u {vdd})
 Ren  supply en 100
@@ -26,7 +26,7 @@ Vlna lna_return 0 0
 * Ports, quiet
 * ------------------------------------------------------------------------------
 Rsource rfin 0 50
-Rload   rfout 0 50
+Rload   rfout vss 50
 
 .option method=gear
 

@@ -13,8 +13,8 @@ Eskarn steps bench
 * ------------------------------------------------------------------------------
 * Device and supply
 * ------------------------------------------------------------------------------
-Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa 0 eskarn
-Xpkg supply vdd vss vssa 0 package
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb 0 eskarn
+Xpkg supply vdd vss vssa vssb 0 package
 Xctl att1 att2 att3 att4 att5 controls
 Vsup supply 0 {vdd}
 Ven  enable 0 {vdd}
@@ -25,10 +25,10 @@ Ren  enable en 100
 * ------------------------------------------------------------------------------
 Vsource emf 0 dc 0 ac 2
 Rsource emf rfin 50
-Rload   rfout 0 50
+Rload   rfout vss 50
 
 .control
-save v(rfout)
+save v(rfout) v(vss)
 
 * ------------------------------------------------------------------------------
 * Six states
@@ -36,37 +36,37 @@ save v(rfout)
 alterparam state = 0
 reset
 ac lin 1 2.45g 2.45g
-let gain = db(v(rfout))
+let gain = db(v(rfout) - v(vss))
 set gain0 = "$&gain"
 
 alterparam state = 1
 reset
 ac lin 1 2.45g 2.45g
-let gain = db(v(rfout))
+let gain = db(v(rfout) - v(vss))
 set gain1 = "$&gain"
 
 alterparam state = 2
 reset
 ac lin 1 2.45g 2.45g
-let gain = db(v(rfout))
+let gain = db(v(rfout) - v(vss))
 set gain2 = "$&gain"
 
 alterparam state = 3
 reset
 ac lin 1 2.45g 2.45g
-let gain = db(v(rfout))
+let gain = db(v(rfout) - v(vss))
 set gain3 = "$&gain"
 
 alterparam state = 4
 reset
 ac lin 1 2.45g 2.45g
-let gain = db(v(rfout))
+let gain = db(v(rfout) - v(vss))
 set gain4 = "$&gain"
 
 alterparam state = 5
 reset
 ac lin 1 2.45g 2.45g
-let gain = db(v(rfout))
+let gain = db(v(rfout) - v(vss))
 set gain5 = "$&gain"
 
 * ------------------------------------------------------------------------------

@@ -72,11 +72,12 @@ def command_sparam(args):
 def command_target(args):
     network = load_network(args)
     impedance = sparam.output_impedance(network, args.freq)
-    target = sparam.target_input_impedance(network, args.freq)
+    target = sparam.matching_load(network, args.freq)
     show("zout_real_ohm", impedance.real)
     show("zout_imag_ohm", impedance.imag)
     show("target_real_ohm", target.real)
     show("target_imag_ohm", target.imag)
+    show("conjugate_s11_db", sparam.db(sparam.input_reflection(network, args.freq, impedance.conjugate())))
     show("available_loss_db", sparam.available_loss_db(network, args.freq))
 
 
@@ -112,7 +113,7 @@ def command_compress(args):
         level = np.interp(stop, time, envelope)
         if level <= 0:
             continue
-        amplitude, gain = segment_gain(time, vector(vectors, "v(emf)"), vector(vectors, "v(rfout)"),
+        amplitude, gain = segment_gain(time, vector(vectors, "v(emf)"), vector(vectors, "output"),
                                        start, stop, args.periods)
         powers.append(tone.available_dbm(amplitude))
         gains.append(gain)
@@ -137,7 +138,7 @@ def command_function(args):
         if stop - start < args.periods / TONE_HZ:
             continue
         value = int(np.interp(stop, time, state))
-        _, gains[value] = segment_gain(time, vector(vectors, "v(emf)"), vector(vectors, "v(rfout)"),
+        _, gains[value] = segment_gain(time, vector(vectors, "v(emf)"), vector(vectors, "output"),
                                        start, stop, args.periods)
     missing = sorted(set(range(6)) - set(gains))
     if missing:
@@ -167,7 +168,7 @@ def parser():
     chain.set_defaults(run=command_cascade)
 
     for name, run, about in (("sparam", command_sparam, "figures of the sparam bench"),
-                             ("target", command_target, "LNA input impedance for an attenuator two-port")):
+                             ("target", command_target, "LNA input impedance that matches RFIN through the attenuator")):
         sub = commands.add_parser(name, help=about)
         sub.add_argument("dir", nargs="?", help="run folder with port1.dat and port2.dat")
         sub.set_defaults(run=run)

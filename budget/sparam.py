@@ -10,7 +10,7 @@ from .dataio import DataError, read_table, vector
 Z0 = 50.0
 
 
-def from_excitations(port1_path, port2_path, inside="v(rfin)", outside="v(rfout)", emf=2.0):
+def from_excitations(port1_path, port2_path, inside="v(rfin)", outside="port2", emf=2.0):
     """Two-port S-parameters from two AC runs.
 
     Each run drives one port from a source of emf volts behind Z0 and ends
@@ -53,10 +53,7 @@ def band(network, low, high):
 
 
 def rollett_k(network):
-    s = network.s
-    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
-    numerator = 1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta) ** 2
-    return numerator / (2 * np.abs(s[:, 0, 1] * s[:, 1, 0]))
+    return network.stability
 
 
 def figures(network, centre=2.45e9, match_band=(2.4e9, 2.5e9), stability_band=(0.5e9, 10e9)):
@@ -83,9 +80,27 @@ def output_impedance(network, frequency, source=Z0):
     return complex(Z0 * (1 + gamma_out) / (1 - gamma_out))
 
 
-def target_input_impedance(network, frequency, source=Z0):
-    """The input impedance that the next stage must present: the conjugate of port 2's."""
-    return output_impedance(network, frequency, source).conjugate()
+def input_reflection(network, frequency, load):
+    """Reflection at port 1 with port 2 ended in load ohms."""
+    s = network.s[at(network, frequency)]
+    gamma_load = (load - Z0) / (load + Z0)
+    return complex(s[0, 0] + s[0, 1] * s[1, 0] * gamma_load / (1 - s[1, 1] * gamma_load))
+
+
+def matching_load(network, frequency):
+    """The load at port 2 that matches port 1 to Z0.
+
+    Its reflection is S11 / det S. For a lossy two-port this is not the
+    conjugate of port 2's own impedance, which leaves port 1 mismatched.
+    """
+    s = network.s[at(network, frequency)]
+    determinant = s[0, 0] * s[1, 1] - s[0, 1] * s[1, 0]
+    if abs(determinant) < 1e-12:
+        raise DataError("det S is zero, so no load matches port 1")
+    gamma = s[0, 0] / determinant
+    if abs(gamma) >= 1:
+        raise DataError(f"the matching load would be active (|reflection| {abs(gamma):.3f})")
+    return complex(Z0 * (1 + gamma) / (1 - gamma))
 
 
 def available_loss_db(network, frequency):

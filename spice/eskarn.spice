@@ -2,29 +2,36 @@
 * eskarn.spice: receive front end top level
 * ==============================================================================
 
-* Pins: RF in and out, thermometer attenuator control, enable, supply and the
-* three grounds. VSSRF is the package ground that the LNA source's down-bonds
-* reach; Ls below models those bonds, so the pin is the far end of Ls.
-.subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSRF
-
 * ------------------------------------------------------------------------------
-* Switch drivers, one a section
+* Attenuator with its switch drivers
 * ------------------------------------------------------------------------------
+* One wiring for the chain and for the attenuator's own bench. Section 1 is at
+* RFIN, and driver 1 also switches the state-0 bypass.
+.subckt attenuator RFIN OUT ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB
 Xdrv1 ATT1 s1 p1 VDD VSS sw_driver
 Xdrv2 ATT2 s2 p2 VDD VSS sw_driver
 Xdrv3 ATT3 s3 p3 VDD VSS sw_driver
 Xdrv4 ATT4 s4 p4 VDD VSS sw_driver
 Xdrv5 ATT5 s5 p5 VDD VSS sw_driver
+Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSS atten
+
+Xw_att RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSS wires_atten
+Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
+.ends attenuator
 
 * ------------------------------------------------------------------------------
-* Attenuator, section 1 at RFIN
+* Receive front end
 * ------------------------------------------------------------------------------
-Xatt RFIN attout s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSS atten
+* VSSRF is the package ground that the LNA source's down-bonds reach. Ls below
+* models those bonds, so the pin is the far end of Ls.
+.subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSRF
+
+Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB attenuator
 
 * ------------------------------------------------------------------------------
 * LNA with its lumped inductors
 * ------------------------------------------------------------------------------
-Xlg  attout lnain ind_q10 l=4.7n
+Xlg  attout lnain ind_q10 l=5.1n
 Xlna lnain lnasrc tank ilna VDD VSS lna_core
 Xls  lnasrc VSSRF ind_q10 l=0.15n
 Xld  VDD tank     ind_q10 l=3.2n
@@ -38,23 +45,17 @@ Xbias EN ilna ibuf VDD VSS bias
 * ------------------------------------------------------------------------------
 * Supply decoupling
 * ------------------------------------------------------------------------------
-* Eleven MIM units of 30 x 30 um (about 20 pF) hold VDD against the supply bond,
-* which would otherwise return part of the tank and follower current in series
-* with the tank. With a 1 nH bond they resonate near 1.1 GHz, so a second bank
-* of the same size sits behind 2 ohm to damp that resonance.
+* The supply bond and the decoupling resonate below 1 GHz, and the chain's
+* current returns through the VSS bond that the attenuator's junctions also
+* sit on, so an undamped resonance closes a loop round the LNA. Most of the
+* decoupling (sixty 30 x 30 um MIM units, about 110 pF) therefore sits behind
+* 2.4 ohm, and only four units hold VDD directly at 2.45 GHz.
 XCdec1  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec2  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec3  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdec4  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec5  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec6  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec7  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec8  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec9  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec10 VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec11 VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-XRdamp   VDD   vdamp sky130_fd_pr__res_generic_po w=20 l=0.8
+XRdamp   VDD   vdamp sky130_fd_pr__res_generic_po w=20 l=1
 XCdamp1  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdamp2  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdamp3  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -66,12 +67,59 @@ XCdamp8  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdamp9  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdamp10 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdamp11 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp12 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp13 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp14 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp15 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp16 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp17 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp18 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp19 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp20 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp21 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp22 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp23 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp24 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp25 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp26 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp27 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp28 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp29 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp30 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp31 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp32 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp33 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp34 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp35 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp36 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp37 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp38 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp39 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp40 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp41 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp42 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp43 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp44 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp45 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp46 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp47 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp48 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp49 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp50 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp51 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp52 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp53 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp54 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp55 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp56 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp57 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp58 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp59 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp60 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, one group a block
 * ------------------------------------------------------------------------------
-Xw_att  RFIN attout s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSS wires_atten
-Xw_drv  ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 Xw_lna  lnain lnasrc tank VSS                     wires_lna_core
 Xw_bias EN ilna ibuf VSS                          wires_bias
 Xw_buf  RFOUT VSS                                 wires_buffer

@@ -92,11 +92,6 @@ def test_rollett_k_picks_the_dip_either_side():
         assert sparam.figures(load(name))["k_min"] == pytest.approx(expected, rel=1e-9)
 
 
-def test_rollett_k_matches_scikit_rf():
-    network = load("sparam_rising")
-    assert np.allclose(sparam.rollett_k(network), network.stability, rtol=1e-9)
-
-
 def test_output_impedance_of_series_resistor():
     # 50 ohm in series: S11 = S22 = 1/3, S21 = S12 = 2/3, so port 2 sees 100 ohm
     network = sparam.skrf.Network(frequency=sparam.skrf.Frequency.from_f([2.45e9], unit="Hz"),
@@ -118,23 +113,58 @@ def test_available_loss_of_matched_pad():
     assert sparam.available_loss_db(network, 2.45e9) == pytest.approx(6.0, abs=1e-9)
 
 
-def test_target_is_conjugate_of_capacitive_output():
-    # a shunt 1 pF at port 2 behind a through line: port 2 sees 50 ohm || 1 pF
+def series_resistor(ohms):
+    s11 = ohms / (2 * 50 + ohms)
+    s21 = 2 * 50 / (2 * 50 + ohms)
+    return sparam.skrf.Network(frequency=sparam.skrf.Frequency.from_f([2.45e9], unit="Hz"),
+                               s=np.array([[[s11, s21], [s21, s11]]], dtype=complex), z0=50)
+
+
+def test_conjugate_load_leaves_input_mismatched():
+    # 21.4 ohm in series: port 2 sees 71.4 ohm, and that load reflects 0.30 at port 1
+    network = series_resistor(21.4)
+    conjugate = sparam.output_impedance(network, 2.45e9).conjugate()
+    assert conjugate == pytest.approx(71.4 + 0j)
+    assert abs(sparam.input_reflection(network, 2.45e9, conjugate)) == pytest.approx(42.8 / 142.8, rel=1e-9)
+
+
+def test_matching_load_of_series_resistor():
+    network = series_resistor(21.4)
+    load = sparam.matching_load(network, 2.45e9)
+    assert load == pytest.approx(28.6 + 0j)
+    assert abs(sparam.input_reflection(network, 2.45e9, load)) < 1e-12
+
+
+def shunt_resistor(ohms):
+    y = 50 / ohms
+    return sparam.skrf.Network(frequency=sparam.skrf.Frequency.from_f([2.45e9], unit="Hz"),
+                               s=np.array([[[-y / (2 + y), 2 / (2 + y)], [2 / (2 + y), -y / (2 + y)]]]),
+                               z0=50)
+
+
+def test_matching_load_sees_port_order():
+    # series then shunt: 21.4 + (100 || load) = 50; shunt then series: 100 || (21.4 + load) = 50
+    forward = series_resistor(21.4) ** shunt_resistor(100)
+    backward = shunt_resistor(100) ** series_resistor(21.4)
+    assert sparam.matching_load(forward, 2.45e9) == pytest.approx(1 / (1 / 28.6 - 1 / 100) + 0j)
+    assert sparam.matching_load(backward, 2.45e9) == pytest.approx(78.6 + 0j)
+
+
+def test_matching_load_of_lossless_network_is_conjugate():
+    # a shunt 1 pF at port 2: lossless, so matching port 1 is the conjugate of port 2
     frequency = 2.45e9
     admittance = 1j * 2 * math.pi * frequency * 1e-12
-    y = 1 / 50 + admittance
-    z_out = 1 / y
-    network = sparam.skrf.Network(frequency=sparam.skrf.Frequency.from_f([frequency], unit="Hz"),
+    z_out = 1 / (1 / 50 + admittance)
+    through = sparam.skrf.Network(frequency=sparam.skrf.Frequency.from_f([frequency], unit="Hz"),
                                   s=np.array([[[0, 1], [1, 0]]], dtype=complex), z0=50)
-    shunt = sparam.skrf.Network(frequency=network.frequency, z0=50,
+    shunt = sparam.skrf.Network(frequency=through.frequency, z0=50,
                                 s=np.array([[[-admittance * 50 / (2 + admittance * 50),
                                               2 / (2 + admittance * 50)],
                                              [2 / (2 + admittance * 50),
                                               -admittance * 50 / (2 + admittance * 50)]]]))
-    chain = network ** shunt
-    target = sparam.target_input_impedance(chain, frequency)
-    assert target == pytest.approx(z_out.conjugate(), rel=1e-9)
-    assert target.imag > 0
+    load = sparam.matching_load(through ** shunt, frequency)
+    assert load == pytest.approx(z_out.conjugate(), rel=1e-9)
+    assert load.imag > 0
 
 
 def test_garbled_table_fails():

@@ -47,8 +47,11 @@ L 4 -120 110 -100 110 {}
 B 5 -122.5 107.5 -117.5 112.5 {name=VSSA dir=inout}
 T {VSSA} -95 104 0 0 0.2 0.2 {}
 L 4 -120 130 -100 130 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=VSS dir=inout}
-T {VSS} -95 124 0 0 0.2 0.2 {}
-P 4 5 -100 -150 100 -150 100 150 -100 150 -100 -150 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=VSSB dir=inout}
+T {VSSB} -95 124 0 0 0.2 0.2 {}
+L 4 -120 150 -100 150 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=VSS dir=inout}
+T {VSS} -95 144 0 0 0.2 0.2 {}
+P 4 5 -100 -150 100 -150 100 170 -100 170 -100 -150 {}
 T {@symname} -40 -180 0 0 0.3 0.3 {}
 T {@name} 105 -150 0 0 0.2 0.2 {}

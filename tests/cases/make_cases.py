@@ -44,7 +44,7 @@ def two_port(name, rising):
     s12 = np.full(frequency.shape, 0.05j)
     dip = 1e9 if rising else 8e9
     s22 = np.where(np.abs(frequency - dip) < 1, -0.6 + 0.6j, -0.3 + 0.2j)
-    names = ["frequency", "v(rfin)", "v(rfin)", "v(rfout)", "v(rfout)"]
+    names = ["frequency", "v(rfin)", "v(rfin)", "port2", "port2"]
     write(HERE / name / "port1.dat", names,
           [frequency, *complex_columns(1 + s11), *complex_columns(s21)])
     write(HERE / name / "port2.dat", names,
@@ -72,7 +72,7 @@ def compress(name, first_dbm=-26, steps=8, periods_each=10, points=64):
             emf.append(amplitude * wave)
             # third harmonic rides along and must not count
             output.append(amplitude / 2 * 10 ** (gain_db / 20) * (wave + 0.2 * math.sin(6 * math.pi * TONE_HZ * t)))
-    write(HERE / name / "compress.dat", ["time", "v(envelope)", "v(emf)", "v(rfout)"],
+    write(HERE / name / "compress.dat", ["time", "v(envelope)", "v(emf)", "output"],
           [np.array(time), np.array(envelope), np.array(emf), np.array(output)])
 
 
@@ -95,7 +95,7 @@ def function(name, periods_each=24, points=20):
             rows["out"].append(amplitude / 2 * 10 ** (gain_db / 20) * math.cos(2 * math.pi * TONE_HZ * t))
             for bit in range(1, 6):
                 rows[f"a{bit}"].append(1.8 if state >= bit else 0.0)
-    names = ["time", "v(emf)", "v(rfout)"] + [f"v(att{bit})" for bit in range(1, 6)]
+    names = ["time", "v(emf)", "output"] + [f"v(att{bit})" for bit in range(1, 6)]
     write(HERE / name / "function.dat", names, [np.array(column) for column in rows.values()])
 
 
