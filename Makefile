@@ -14,7 +14,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps netlists layout layout-png sim test unit signoff pending target grounds clean
+.PHONY: all deps netlists layout layout-png sim test unit signoff pending target grounds crossings clean
 
 all: netlists layout
 
@@ -84,13 +84,14 @@ GROUND_VALUES := 0,0.1n,0.2n,0.3n,0.4n,0.5n
 GROUND_ROWS   := s21_db,s11_db,rollett_k,atten_step_db,atten_total_db
 GROUND_NOTE   := doc/notes/grounds.md
 
-grounds: deps netlists
+grounds: deps netlists layout
+	@mkdir -p build/grounds
 	@for pin in vss vssa vssb; do \
 	  signoff sim signoff/eskarn.toml sparam steps --corner tt,ff_cold --samples 0 -j $(JOBS) \
-	    --at bond_$$pin=$(GROUND_VALUES) --out build/grounds/$$pin > build/grounds.$$pin.log || exit 1; \
+	    --at bond_$$pin=$(GROUND_VALUES) --out build/grounds/$$pin > build/grounds/$$pin.log || true; \
 	done
 	@{ echo "# Ground inductance sweep"; echo; \
-	  echo "Written by \`make grounds\` through scripts/sweep_note.py, at commit $$(git rev-parse --short HEAD)"; \
+	  echo "Written by \`make grounds\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the sparam and steps benches at tt and ff_cold."; \
 	  echo "Each ground bond is swept alone from 0 to 0.5 nH with the others at the benches' package"; \
 	  echo "(VSS 0.1 nH, VSSA and VSSB 0.3 nH each). Each cell is the worst over the six states;"; \
@@ -98,8 +99,36 @@ grounds: deps netlists
 	  for pin in vss vssa vssb; do \
 	    echo; echo "## $$(echo $$pin | tr a-z A-Z) swept"; echo; \
 	    $(PYTHON) scripts/sweep_note.py build/grounds/$$pin/spec/values.csv --rows $(GROUND_ROWS) || exit 1; \
+	    echo; echo "Runs that gave no figure:"; \
+	    grep -E "ngspice|exited|no value|not measured" build/grounds/$$pin.log | sed 's/^/- /' | grep . || echo "none"; \
 	  done; } > $(GROUND_NOTE).new && mv $(GROUND_NOTE).new $(GROUND_NOTE)
 	@cat $(GROUND_NOTE)
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges
+# ------------------------------------------------------------------------------
+# Each block's shortest bench once at the corners of signoff/crossings.toml.
+
+CROSSING_ROWS := atten_step_db,atten_total_db,nf_db,p1db_dbm,bias_settle_pct
+CROSSING_NOTE := doc/notes/crossings.md
+
+crossings: deps netlists layout
+	@mkdir -p build
+	@signoff sim signoff/crossings.toml steps noise compress startup --samples 0 -j $(JOBS) \
+	  --out build/crossings > build/crossings.log || true
+	@{ echo "# Crossings of the ranges"; echo; \
+	  echo "Written by \`make crossings\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/crossings.toml\`. Each block's shortest bench"; \
+	  echo "ran once: steps for the attenuator and its drivers, noise for the LNA core, compress for"; \
+	  echo "the buffer and startup for the bias. ss_cold_low_rc is ss at 1.62 V and -40 C with low"; \
+	  echo "resistors and capacitors; ff_hot_high_rc is ff at 1.62 V and 85 C with high ones. A miss"; \
+	  echo "of the specification's limit is marked."; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/crossings/spec/values.csv \
+	    --limits signoff/crossings.toml --rows $(CROSSING_ROWS) || exit 1; \
+	  echo; echo "Runs that gave no figure:"; \
+	  grep -E "ngspice|exited|no value|not measured" build/crossings.log | sed 's/^/- /' | grep . || echo "none"; \
+	} > $(CROSSING_NOTE).new && mv $(CROSSING_NOTE).new $(CROSSING_NOTE)
+	@cat $(CROSSING_NOTE)
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -22,12 +22,13 @@ or test of this project that covers it. No limit was eased for any of them.
      - The series-switch junctions put about 1 pF on the line in state 0, so an
        LNA matched to 50 ohm at Lg leaves S11 near -8 dB.
      - serious
-     - The LNA is tuned to the conjugate of the attenuator's state-0 output
-       impedance. The ``atten`` bench (``make target``) prints that impedance
-       from the attenuator's own two-port at each corner, with the budget code
+     - The LNA is tuned to the load that matches RFIN through the attenuator
+       (see V2, which replaced the conjugate of the output impedance). The
+       ``atten`` bench (``make target``) prints that load from the
+       attenuator's own two-port at each corner, with the budget code
        (``budget target``).
-     - ``sparam`` bench, row ``s11_db`` in state 0 at every corner; test
-       ``test_target_is_conjugate_of_capacitive_output``
+     - ``sparam`` bench, row ``s11_db`` in state 0 at every corner; tests
+       ``test_matching_load_*``
    * - R2
      - Pads of exactly 6 dB give steps of 5.6 to 5.9 dB and a total below
        28 dB at the slow corners.
@@ -40,17 +41,19 @@ or test of this project that covers it. No limit was eased for any of them.
      - A ground inductance shared by the shunt arms sets a floor under the
        attenuation (0.2 nH gives 25.9 dB).
      - serious
-     - The shunt arms return to their own pin VSSA, and every bench returns
-       VSS and VSSA through 0.1 nH each.
-     - ``steps`` and ``sparam`` benches, through the ``package`` fixture
+     - The shunt arms return to their own pins VSSA and VSSB (see D2), and
+       every bench returns VSS through 0.1 nH and each of them through 0.3 nH.
+     - ``steps`` and ``sparam`` benches, through the ``package`` fixture;
+       ``make grounds``
    * - R4
      - A reference that never starts reads the same current at 12 us and
        40 us, so the settling row passes.
      - serious
      - The ``startup`` bench prints no figure when the final supply current is
        below half its 13.3 mA budget, so the row fails.
-     - ``startup`` bench, row ``bias_settle_pct`` at every corner; the planted
-       fault is not built yet and stands on the pending list
+     - ``startup`` bench, row ``bias_settle_pct`` at every corner; planted
+       fault ``dead_startup``, which removes the start-up branch's injecting
+       device from the schematic and the layout
    * - R5
      - A model that chains gains or real port resistances misses
        1/(1 - S22 S11), 0.5 to 1.1 dB of S21 in state 0.
@@ -120,8 +123,8 @@ bench deck, and the third was taken from reading.
      - The supply decoupling stood only in the benches. Without it S11 rose
        from -15.1 to -9.7 dB at tt.
      - serious
-     - About 20 pF of cap_mim_m3_1 (eleven 30 um by 30 um units) from VDD to
-       VSS is part of the top netlist, and the benches hold only the bond wire.
+     - The supply decoupling is part of the top netlist (see D3 for its
+       present form), and the benches hold only the bond wire.
      - ``sparam`` bench, rows ``s11_db`` and ``rollett_k``
    * - S3
      - The settling figure took the supply current alone, so M1 lagging its
@@ -131,3 +134,126 @@ bench deck, and the third was taken from reading.
        current, M1's current through VSSRF and the follower's drain current,
        each against its own final value.
      - ``startup`` bench, row ``bias_settle_pct``
+
+3 Cases from the review of the first build
+==========================================
+
+The first build was reviewed by runs of its own benches on a scratch copy, one
+element changed at a time. Each case changed the plan, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Five series switches in a row lost 2.94 dB in state 0 at tt and
+       3.97 dB at ss_hot, so the noise figure reached 7.25 dB at ss_hot.
+     - serious
+     - A series-shunt-series bypass from RFIN to the attenuator's output,
+       driven by driver 1, carries state 0. Its halves are 250 um and every
+       other switch is narrow (75 um series, 20 um shunt), because the
+       junctions of the switches load the line with about 1.2 fF and 1.6 uS
+       per um. Section 1 is a 3 dB pad, since step 1 also crosses the four
+       thru sections and the LNA's mismatch in states 1 to 5.
+     - ``noise`` bench, row ``nf_db``; ``steps`` bench, row
+       ``atten_step_db``; ``sparam`` bench, row ``s11_db`` in all six
+       states; row ``available_loss_db`` of ``signoff/atten.toml``
+   * - D2
+     - All ten shunt arms on VSSA: at 0.3 nH step 5 fell to 2.0 dB, and
+       section 5 was a 9 dB pad that made up for the leak at 0.1 nH alone.
+     - serious
+     - Sections 1 and 2 return to VSSA, sections 3 to 5 and the bypass's
+       middle shunt to VSSB. Sections 2 to 5 are regular pads (6.95 dB, and
+       7.85 dB for section 5, whose output meets the LNA's input in state 4).
+     - ``steps`` bench at every corner with VSSA and VSSB at 0.3 nH;
+       ``make grounds``
+   * - D3
+     - Stability held only with VSS at 0.1 nH and RFOUT's load on the board
+       ground. With the load on VSS and the bypass fitted, the 1 nH supply
+       bond and the decoupling gave K of -0.11 near 0.9 GHz at ff_cold.
+     - serious
+     - RFOUT's load and port 2 are referred to VSS in every bench. Sixty
+       30 um MIM units (about 110 pF) sit behind 2.4 ohm, and four hold VDD
+       directly, which damps the bond resonance (least K in state 0 at
+       ff_cold 15.7 with VSS at 0.1 nH and 3.5 at 0.2 nH, in the runs of
+       doc/notes/supply-damping.md).
+     - ``sparam`` bench, row ``rollett_k`` in all six states;
+       ``make grounds``
+   * - D4
+     - S11 of -10.45 dB and K of 1.18 left nothing for the drawn core.
+     - moderate
+     - Schematic targets of -12 dB, 1.2, 5.5 dB and 6 +/- 0.6 dB at every
+       corner before drawing.
+     - the same rows on the extracted core
+   * - D5
+     - End-dominated res_high_po arms rose 27 % at res "high" against 11 % for
+       the series arms, so step 5 moved by 1.6 dB between corners.
+     - moderate
+     - Every arm, series and shunt, is res_generic_po of 5 um width, whose
+       value is all body, so each pad keeps its loss between res corners.
+       Long res_high_po arms were tried first and added enough capacitance to
+       the line to cost 0.2 dB of state-0 loss (doc/notes/attenuator-arms.md).
+     - ``steps`` bench at ss_hot, ss_cold and ff_cold; ``make crossings``
+   * - D6
+     - K was taken on a 50 MHz grid, which can step over a narrow resonance.
+     - moderate
+     - The ``sparam`` bench steps 10 MHz from 0.5 to 10 GHz.
+     - ``sparam`` bench, row ``rollett_k``
+   * - D7
+     - bench/atten.sp repeated the top's wiring of the drivers and the
+       attenuator.
+     - moderate
+     - The drivers and the attenuator form the subcircuit ``attenuator`` of
+       spice/eskarn.spice, used by the chain and by bench/atten.sp.
+     - ``atten`` bench (``make target``) and ``signoff/atten.toml``
+
+4 Cases from the review of revision 2
+=====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The bypass takes the input loss away from state 0, where K is least,
+       and most of the tank and follower current returns through VSS, which
+       is also the body of M1 and of every switch on the line.
+     - serious
+     - VSS is 0.1 nH in every bench and the damped decoupling of D3 holds K
+       at 0.2 nH. The model's block benches must use the same package.
+     - ``sparam`` bench, row ``rollett_k`` in state 0 at tt and ff_cold;
+       ``make grounds``; the model bench is not built yet and stands on the
+       pending list
+   * - V2
+     - A load conjugate to the attenuator's output leaves
+       abs(S11) = 1 - 1/L at RFIN through a bypass of loss L.
+     - serious
+     - The LNA is designed for the load whose reflection is S11 / det S of
+       the attenuator's two-port (``budget target``), which Lg (5.1 nH) and
+       M1 present within about 6 ohm at every corner.
+     - ``sparam`` bench, row ``s11_db`` in state 0 at ss_hot; test
+       ``test_conjugate_load_leaves_input_mismatched`` (21.4 ohm in series
+       with a conjugate load gives a reflection of 0.30)
+   * - V3
+     - The plan's step table did not add up, and the bypass adds the corner
+       spread of four series switches to step 1.
+     - moderate
+     - Section 1 is sized at ss_hot and ff_cold, where step 1 is greatest and
+       least.
+     - ``steps`` bench at ss_hot and ff_cold
+   * - V4
+     - With the bypass's middle shunt on VSSA, the VSSA bounce in state 5
+       couples through the off output half into the output.
+     - moderate
+     - The middle shunt returns to VSSB.
+     - ``steps`` bench at every corner; ``make grounds``
