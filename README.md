@@ -9,18 +9,25 @@ over temperature. Every block is transistors on the kit's devices. Lg, Ls and Ld
 are lumped inductors with a Q of 10, placed outside the core.
 
 ```
-           ATT1..ATT5               EN
-               |                     |
-        +------v------+        +-----v------+
-        | sw_driver x5|        |    bias    |  constant gm, start-up
-        +------+------+        +--+------+--+
-               | S, P             | ILNA | IBUF
-RFIN ---[ atten: sections 1..5 ]--Lg--[ lna_core ]--+--[ buffer ]--- RFOUT
-             shunt arms to VSSA        |        |    |
-                                       Ls       Ld to VDD
-                                       |
-                                     VSSRF
+           ATT1..ATT5                    EN
+               |                          |
+        +------v------+             +-----v------+
+        | sw_driver x5|             |    bias    |  constant gm, start-up
+        +------+------+             +--+------+--+
+               | S, P                  | ILNA | IBUF
+       +-----[ state-0 bypass ]-----+  |      |
+       |                            |  |      |
+RFIN --+--[ atten: sections 1..5 ]--+--Lg--[ lna_core ]--+--[ buffer ]--RFOUT
+             |                 |           |        |
+           VSSA              VSSB          Ls       Ld to VDD
+      (sections 1, 2)   (sections 3..5,    |
+                         bypass shunt)   VSSRF
 ```
+
+In the 0 dB state a series-shunt-series bypass carries the signal around the
+five sections, because five series switches in a row would cost about 3 dB of
+noise figure. ATTk inserts the k-th section counted from RFIN, and driver 1 also
+switches the bypass.
 
 ## 1 Pins
 
@@ -33,15 +40,26 @@ The top cell `eskarn` (spice/eskarn.spice) has the pins below.
 | ATT1..ATT5 | in | attenuator control, thermometer code; ATTk high inserts section k, counted from RFIN |
 | EN | in | high enables the bias; low powers every current down |
 | VDD | supply | 1.8 V, 1.62 to 1.98 V |
-| VSS | supply | ground of the bias, drivers, LNA and buffer, and the only substrate tap |
-| VSSA | supply | ground of the attenuator's shunt arms, placed beside RFIN |
+| VSS | supply | ground of the bias, drivers, LNA and buffer, the return of the mixer that RFOUT drives, and the only substrate tap |
+| VSSA | supply | return of the shunt arms of sections 1 and 2, placed beside RFIN |
+| VSSB | supply | return of the shunt arms of sections 3 to 5 and of the bypass's middle shunt, placed beside the attenuator's output |
 | VSSRF | supply | package ground at the far end of Ls, reached by the LNA source's own down-bonds |
 
-Ls is 0.15 nH from M1's source to the package ground, and VSSRF must not be
-joined to VSS on the chip. With down-bonds of about 0.6 nH each, four in parallel
-are needed before their mutual inductance is counted. Lg is 4.7 nH and Ld is
-3.2 nH. The supply decoupling (about 20 pF, with a second 20 pF bank behind 2 ohm
-that damps the bond resonance) is part of the top cell.
+Each ground pin needs its own bonds to the package ground, as below. Every
+bench uses these values (bench/fixture.spice), and `make grounds` sweeps them.
+
+| Pin | Bonds | Inductance in the benches |
+|---|---|---|
+| VDD | one bond to the supply | 1 nH and 0.5 ohm |
+| VSS | three or more down-bonds | 0.1 nH |
+| VSSA | one or two down-bonds | 0.3 nH |
+| VSSB | one or two down-bonds | 0.3 nH |
+| VSSRF | about four parallel down-bonds of 0.6 nH each, counting their mutual inductance; never joined to VSS on the chip | 0.15 nH (Ls) |
+
+RFIN is referred to the board ground, since the antenna is off chip, and RFOUT to
+VSS, since the mixer is on the same die. Lg is 5.1 nH and Ld is 3.2 nH. The
+supply decoupling is part of the top cell: four MIM units of 30 um on VDD and
+sixty behind 2.4 ohm, which damp the supply bond's resonance.
 
 ## 2 Results
 
