@@ -8,7 +8,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS   := bias
+LAYOUTS   := bias lna_core atten
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 PYTHON_EXE ?= python3
@@ -58,6 +58,9 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for $<, see build/layout/$*.log"; exit 1; }
+
+# the attenuator's script draws from the section table
+build/layout/atten.gds: xschem/atten_values.json
 
 doc/layout_%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@

@@ -15,7 +15,6 @@ Xdrv4 ATT4 s4 p4 VDD VSS sw_driver
 Xdrv5 ATT5 s5 p5 VDD VSS sw_driver
 Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSS atten
 
-Xw_att RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSS wires_atten
 Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 .ends attenuator
 
@@ -120,8 +119,6 @@ XCdamp60 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ------------------------------------------------------------------------------
 * Estimated wire loads, one group a block
 * ------------------------------------------------------------------------------
-Xw_lna  lnain lnasrc tank VSS                     wires_lna_core
-Xw_bias EN ilna ibuf VSS                          wires_bias
 Xw_buf  RFOUT VSS                                 wires_buffer
 
 .ends eskarn

@@ -111,9 +111,11 @@ The project needs the tools below, on PATH.
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | xschem | netlists the leaf cells with the kit's xschemrc |
+| Magic | draws atten, lna_core and bias from their scripts in layout/ |
 | ngspice 45 | every bench |
-| sky130A under PDK_ROOT | models and xschem symbols |
+| sky130A under PDK_ROOT | models, device generators and xschem symbols |
 | Python 3.11 | budget code and its tests, with the packages of requirements.txt |
+| KLayout's Python module ($PYTHON_EXE) | the layout pictures in doc/ (`make layout-png`) |
 
 ## 4 Use
 
@@ -127,8 +129,14 @@ make sim
 make test
 ```
 
-`make target` prints the attenuator's output impedance in state 0 at every
-corner, with the LNA input impedance that conjugates it.
+The targets below run outside CI, and each writes its record.
+
+| Target | Does |
+|---|---|
+| `make target` | the attenuator's state-0 output impedance and the load that matches RFIN through it, at every corner |
+| `make grounds` | sweeps VSS, VSSA and VSSB from 0 to 0.5 nH at tt and ff_cold into doc/notes/grounds.md |
+| `make crossings` | each block's shortest bench at the crossings of the ranges into doc/notes/crossings.md |
+| `make layout-png` | the pictures of the drawn cells under doc/ |
 
 ## 5 Files
 
@@ -136,10 +144,12 @@ The project is laid out as follows.
 
 | Path | Content |
 |---|---|
-| xschem/ | leaf cells atten, sw_driver, bias, lna_core and buffer, with the scripts that typed out atten and bias |
-| spice/ | top cell, lumped inductors and estimated wire loads |
+| xschem/ | leaf cells atten, sw_driver, bias, lna_core and buffer, with the script that types out atten from its section table |
+| layout/ | Magic scripts of atten, lna_core and bias, and the picture script |
+| spice/ | top cell, lumped inductors and estimated wire loads of the cells still on the schematic |
 | bench/ | ngspice benches and their shared fixture |
-| budget/ | budget code: pads, Friis cascade, S-parameters, tone figures |
-| tests/ | known-answer tests, with the cases the project writes in tests/cases/ |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| budget/ | budget code: pads, Friis cascade, S-parameters, matching load, tone figures |
+| scripts/ | the table writer of the sweep notes |
+| tests/ | known-answer tests, cases the project writes in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | configurations (chain, crossings and one a drawn cell), locked limits and the pending list |
+| doc/ | design review table, notes on design failures and the layout pictures |
