@@ -95,7 +95,8 @@ grounds: deps netlists layout
 	done
 	@{ echo "# Ground inductance sweep"; echo; \
 	  echo "Written by \`make grounds\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
-	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the sparam and steps benches at tt and ff_cold."; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the sparam and steps benches at tt and ff_cold,"; \
+	  echo "with atten, lna_core and bias from their extraction."; \
 	  echo "Each ground bond is swept alone from 0 to 0.5 nH with the others at the benches' package"; \
 	  echo "(VSS 0.1 nH, VSSA and VSSB 0.3 nH each). Each cell is the worst over the six states;"; \
 	  echo "a miss of the specification's limit is marked."; \
@@ -121,7 +122,8 @@ crossings: deps netlists layout
 	  --out build/crossings > build/crossings.log || true
 	@{ echo "# Crossings of the ranges"; echo; \
 	  echo "Written by \`make crossings\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
-	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/crossings.toml\`. Each block's shortest bench"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/crossings.toml\`, with atten, lna_core and"; \
+	  echo "bias from their extraction. Each block's shortest bench"; \
 	  echo "ran once: steps for the attenuator and its drivers, noise for the LNA core, compress for"; \
 	  echo "the buffer and startup for the bias. ss_cold_low_rc is ss at 1.62 V and -40 C with low"; \
 	  echo "resistors and capacitors; ff_hot_high_rc is ff at 1.62 V and 85 C with high ones. A miss"; \
