@@ -158,7 +158,7 @@ element changed at a time. Each case changed the plan, and no limit was eased.
        driven by driver 1, carries state 0. Its halves are 250 um and every
        other switch is narrow (75 um series, 20 um shunt), because the
        junctions of the switches load the line with about 1.2 fF and 1.6 uS
-       per um. Section 1 is a 3.5 dB pad, since step 1 also crosses the four
+       per um. Section 1 is a 3.4 dB pad, since step 1 also crosses the four
        thru sections and the LNA's mismatch in states 1 to 5.
      - ``noise`` bench, row ``nf_db``; ``steps`` bench, row
        ``atten_step_db``; ``sparam`` bench, row ``s11_db`` in all six
@@ -168,9 +168,10 @@ element changed at a time. Each case changed the plan, and no limit was eased.
        section 5 was a 9 dB pad that made up for the leak at 0.1 nH alone.
      - serious
      - Sections 1 and 2 return to VSSA, sections 3 to 5 and the bypass's
-       middle shunt to VSSB. Sections 2 to 5 are regular pads of 6.3 to
-       6.55 dB, and 7.4 dB for section 5, whose output meets the LNA's input
-       in state 4. The pads were set on the extracted attenuator.
+       middle shunt to VSSB. Sections 2 to 5 are regular pads of 6.5 to
+       6.75 dB, and 7.6 dB for section 5, whose output meets the LNA's input
+       in state 4. The pads were set on the extracted attenuator and at the
+       crossings of ``make crossings``.
      - ``steps`` bench at every corner with VSSA and VSSB at 0.3 nH;
        ``make grounds``
    * - D3

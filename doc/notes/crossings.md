@@ -1,7 +1,8 @@
 # Crossings of the ranges
 
-Written by `make crossings` through scripts/sweep_note.py, at commit b6cba67
-on 2026-12-24, from `signoff sim signoff/crossings.toml`. Each block's shortest bench
+Written by `make crossings` through scripts/sweep_note.py, at commit 753ab5f
+on 2026-12-24, from `signoff sim signoff/crossings.toml`, with atten, lna_core and
+bias from their extraction. Each block's shortest bench
 ran once: steps for the attenuator and its drivers, noise for the LNA core, compress for
 the buffer and startup for the bias. ss_cold_low_rc is ss at 1.62 V and -40 C with low
 resistors and capacitors; ff_hot_high_rc is ff at 1.62 V and 85 C with high ones. A miss
@@ -9,9 +10,10 @@ of the specification's limit is marked.
 
 | Run | atten_step_db | atten_total_db | nf_db | p1db_dbm | bias_settle_pct |
 |---|---|---|---|---|---|
-| ss_cold_low_rc | 5.57 | 29 | 3.02 | -17.1 | 0 |
-| ff_hot_high_rc | 6.57 | 30.6 | 4.01 | -16.8 | 0.000165 |
+| ss_cold_low_rc | 5.3 | **27.8 (miss)** | 2.97 | -17 | 0 |
+| ff_hot_high_rc | 6.97 | 29.3 | 3.95 | -16.9 | 0.000165 |
 
-Cells outside the specification's limits: 0.
+Cells outside the specification's limits: 1.
 
 Runs that gave no figure:
+none
