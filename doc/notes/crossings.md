@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-Written by `make crossings` through scripts/sweep_note.py, at commit 753ab5f
+Written by `make crossings` through scripts/sweep_note.py, at commit 4cd1cbe-dirty
 on 2026-12-24, from `signoff sim signoff/crossings.toml`, with atten, lna_core and
 bias from their extraction. Each block's shortest bench
 ran once: steps for the attenuator and its drivers, noise for the LNA core, compress for
@@ -10,10 +10,10 @@ of the specification's limit is marked.
 
 | Run | atten_step_db | atten_total_db | nf_db | p1db_dbm | bias_settle_pct |
 |---|---|---|---|---|---|
-| ss_cold_low_rc | 5.3 | **27.8 (miss)** | 2.97 | -17 | 0 |
-| ff_hot_high_rc | 6.97 | 29.3 | 3.95 | -16.9 | 0.000165 |
+| ss_cold_low_rc | 5.48 | 28.3 | 2.97 | -17 | 0 |
+| ff_hot_high_rc | 6.9 | 29.9 | 3.95 | -16.9 | 0.000165 |
 
-Cells outside the specification's limits: 1.
+Cells outside the specification's limits: 0.
 
 Runs that gave no figure:
 none
