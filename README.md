@@ -64,29 +64,32 @@ sixty behind 2.4 ohm, which damp the supply bond's resonance.
 ## 2 Results
 
 The table below is spec/table.md of the run `signoff run signoff/eskarn.toml`
-made by the CI job (`bash .ci/run`) of 2026-12-24. Every figure comes from the
-schematic, since no block is drawn yet, over the four corners of the
+made by the CI job (`bash .ci/run`) of 2026-12-24, over the four corners of the
 specification (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V
-and -40 C). The verdict of that run is SIGNOFF OPEN, and the rows that are
-missed stand in signoff/pending.
+and -40 C). Every row comes from the whole chain with atten, lna_core and bias
+simulated from their extracted layouts (capacitance only, with the lumped
+inductors attached) and buffer and sw_driver from their schematics. signoff's
+status column reads "on the schematic" for such a mixed netlist, and its run
+notes name the two cells that stay schematic. The verdict of that run is
+SIGNOFF OPEN, and the one row still missed stands in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, 0 dB state | at least 10 | 13.822 | dB | ss_hot state=0 | 13.822 | 17.98 | met on the schematic |
-| Noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 7.2483 | dB | ss_hot state=0 | 3.0772 | 7.2483 | missed on the schematic |
-| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -10.445 | dB | ss_hot state=0 | -23.582 | -10.445 | met on the schematic |
-| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 1.182 |  | ff_cold state=0 | 1.182 | 100 | met on the schematic |
-| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 7.6463 | dB | ss_hot | 6.0198 | 7.6463 | missed on the schematic |
-| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 31.97 | dB | ff_cold | 31.97 | 33.687 | met on the schematic |
-| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 6.0198 | dB | ff_cold | 6.0198 | 6.3331 | met on the schematic |
-| Least gain step over a fixed-seed mismatch run | at least 0 | 6.1035 | dB | tt sample 10 | 6.1035 | 6.4889 | met on the schematic |
-| Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state | at least -24 | -19.062 | dBm | ss_cold state=0 | -19.062 | -16.143 | met on the schematic |
-| Supply power, enabled, 0 dB state | at least 0, at most 30 | 22.967 | mW | tt | 22.967 | 22.967 | met on the schematic |
-| Supply current error 2 us after a 10 us supply ramp, against its final value | at least 0, at most 5 | 0 | % | ff_cold | 0 | 0.00014119 | met on the schematic |
-| Tone gain of the whole chain in a transient, 0 dB state, typical corner | at least 10 | 15.615 | dB | tt | 15.615 | 15.615 | met on the schematic |
-| Tone gain of the whole chain in a transient, 0 dB state | at least 10 | 13.901 | dB | ss_hot | 13.901 | 18.005 | met on the schematic |
+| S21 at 2.45 GHz, 0 dB state | at least 10 | 14.886 | dB | ss_hot state=0 | 14.886 | 18.29 | met on the schematic |
+| Noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 4.5251 | dB | ss_hot state=0 | 1.9121 | 4.5251 | met on the schematic |
+| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -12.286 | dB | ss_hot state=1 | -26.167 | -12.286 | met on the schematic |
+| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 12.601 |  | ff_cold state=0 | 12.601 | 5241 | met on the schematic |
+| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 5.3572 | dB | ff_cold | 5.3572 | 6.6262 | met on the schematic |
+| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 30.13 | dB | ss_hot | 30.13 | 31.178 | met on the schematic |
+| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.3572 | dB | ff_cold | 5.3572 | 5.9051 | met on the schematic |
+| Least gain step over a fixed-seed mismatch run | at least 0 | 5.752 | dB | tt sample 5 | 5.752 | 5.9826 | met on the schematic |
+| Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state | at least -24 | -19.353 | dBm | ss_cold state=0 | -19.353 | -17.13 | met on the schematic |
+| Supply power, enabled, 0 dB state | at least 0, at most 30 | 22.852 | mW | tt | 22.852 | 22.852 | met on the schematic |
+| Supply current error 2 us after a 10 us supply ramp, against its final value | at least 0, at most 5 | 0 | % | ss_cold | 0 | 0.00028851 | met on the schematic |
+| Tone gain of the whole chain in a transient, 0 dB state, typical corner | at least 10 | 16.382 | dB | tt | 16.382 | 16.382 | met on the schematic |
+| Tone gain of the whole chain in a transient, 0 dB state | at least 10 | 14.877 | dB | ss_hot | 14.877 | 18.283 | met on the schematic |
 | Model against transistors, magnitude of the S21 difference at 2.45 GHz, each state | at least 0, at most 0.5 |  | dB |  |  |  | not measured |
-| Noise figure at 2.45 GHz, 0 dB state, typical corner | at most 4.5 | 5.1684 | dB | tt state=0 | 5.1684 | 5.1684 | missed on the schematic (stretch) |
+| Noise figure at 2.45 GHz, 0 dB state, typical corner | at most 4.5 | 3.211 | dB | tt state=0 | 3.211 | 3.211 | met on the schematic (stretch) |
 | Input third-order intercept of the model, two tones near 2.45 GHz | at least -10 |  | dBm |  |  |  | not measured (stretch) |
 
 The typical corner's figures in the 0 dB state, from spec/values.csv of the same
@@ -94,14 +97,30 @@ run, are given below.
 
 | Figure | Limit | Value at tt | Unit |
 |---|---|---|---|
-| S21 at 2.45 GHz | at least 10 | 15.57 | dB |
-| Noise figure at 2.45 GHz | at most 6 | 5.168 | dB |
-| Worst S11, 2.4 to 2.5 GHz | at most -10 | -15.04 | dB |
-| Least Rollett K, 0.5 to 10 GHz | at least 1 | 2.739 |  |
-| Input 1 dB compression point | at least -24 | -16.68 | dBm |
-| Supply power | at most 30 | 22.97 | mW |
-| Tone gain in a transient | at least 10 | 15.62 | dB |
-| Supply current error 2 us after the ramp | at most 5 | 1.487e-05 | % |
+| S21 at 2.45 GHz | at least 10 | 16.39 | dB |
+| Noise figure at 2.45 GHz | at most 6 | 3.211 | dB |
+| Worst S11, 2.4 to 2.5 GHz | at most -10 | -14.14 | dB |
+| Least Rollett K, 0.5 to 10 GHz | at least 1 | 33.77 |  |
+| Input 1 dB compression point | at least -24 | -17.4 | dBm |
+| Supply power | at most 30 | 22.85 | mW |
+| Tone gain in a transient | at least 10 | 16.38 | dB |
+| Supply current error 2 us after the ramp | at most 5 | 2.987e-05 | % |
+
+The drawn cells are signed in their own configurations, each with one row on
+the cell alone, from the same CI job. Each ends SIGNOFF PASS with zero DRC
+errors and an LVS match.
+
+| Configuration | Row | Limit |
+|---|---|---|
+| signoff/atten.toml | state-0 available loss at 2.45 GHz | at most 1.5 dB |
+| signoff/lna_core.toml | M1's current over ILNA | 45 to 75 |
+| signoff/bias.toml | gm of the LNA's replica diode | 1.4 to 2.8 mS |
+
+signoff/crossings.toml holds each block's shortest bench at the crossings of
+the ranges (doc/notes/crossings.md), and doc/notes/grounds.md the ground
+sweep. With every other bond at the benches' package, K stays above 1 in every
+state at tt and ff_cold up to 0.2 nH on VSS (1.34 at ff_cold), and falls below
+it at 0.3 nH at ff_cold.
 
 ## 3 Tools
 
