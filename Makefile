@@ -61,6 +61,7 @@ build/layout/%.gds: layout/%.tcl
 
 # the attenuator's script draws from the section table
 build/layout/atten.gds: xschem/atten_values.json
+build/layout/bias.gds build/layout/lna_core.gds: layout/draw.tcl
 
 doc/layout_%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@

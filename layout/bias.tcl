@@ -11,14 +11,7 @@ load bias
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source layout/draw.tcl
 
 proc hline {layer y x1 x2 width} {
     set half [expr {$width / 2.0}]
@@ -30,13 +23,7 @@ proc vline {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Enclosures follow the kit's own via1_draw and via2_draw
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
+# Enclosures follow the kit's own via2_draw
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2   [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
@@ -55,27 +42,6 @@ proc drop {net x y} {
     global bus bus_reach
     riser $x $y [dict get $bus $net]
     dict lappend bus_reach $net $x
-}
-
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-
-# Generator cells are symmetric about their origin, so the origin lands on x y
-proc device {name type x y args} {
-    set params [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {key value} $args {
-        dict set params $key $value
-    }
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
-    select cell $name
-    set half_width  [expr {[magic::i2u [box width]] / 2.0}]
-    set half_height [expr {[magic::i2u [box height]] / 2.0}]
-    move to [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]]
-    select clear
 }
 
 # ------------------------------------------------------------------------------

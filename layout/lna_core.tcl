@@ -11,21 +11,7 @@ load lna_core
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# via1 on a 0.23 um source or drain strip, padded as the kit's via1_draw does
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1   [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
+source layout/draw.tcl
 
 # Via area of any size with both metals grown round it
 proc via {cut x1 y1 x2 y2} {
@@ -42,27 +28,6 @@ proc stack {x y top} {
     foreach cut $cuts {
         via $cut [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
-}
-
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-
-# Generator cells are symmetric about their origin, so the centre lands on x y
-proc device {name type x y args} {
-    set params [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {key value} $args {
-        dict set params $key $value
-    }
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
-    select cell $name
-    set half_width  [expr {[magic::i2u [box width]] / 2.0}]
-    set half_height [expr {[magic::i2u [box height]] / 2.0}]
-    move to [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]]
-    select clear
 }
 
 # Substrate tap line on its centre line, with metal1 over the whole length.

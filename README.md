@@ -164,7 +164,7 @@ The project is laid out as follows.
 | Path | Content |
 |---|---|
 | xschem/ | leaf cells atten, sw_driver, bias, lna_core and buffer, with the script that types out atten from its section table |
-| layout/ | Magic scripts of atten, lna_core and bias, and the picture script |
+| layout/ | Magic scripts of atten, lna_core and bias, the drawing procedures that bias and lna_core share, and the picture script |
 | spice/ | top cell, lumped inductors and estimated wire loads of the cells still on the schematic |
 | bench/ | ngspice benches and their shared fixture |
 | budget/ | budget code: pads, Friis cascade, S-parameters, matching load, tone figures |
