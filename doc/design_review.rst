@@ -181,9 +181,9 @@ element changed at a time. Each case changed the plan, and no limit was eased.
      - serious
      - RFOUT's load and port 2 are referred to VSS in every bench. Sixty
        30 um MIM units (about 110 pF) sit behind 2.4 ohm, and four hold VDD
-       directly, which damps the bond resonance (least K in state 0 at
-       ff_cold 15.7 with VSS at 0.1 nH and 3.5 at 0.2 nH, in the runs of
-       doc/notes/supply-damping.md).
+       directly, which damps the bond resonance. On the extracted core the
+       least K is 12.6 at ff_cold with VSS at 0.1 nH (the README's run) and
+       1.34 at 0.2 nH (doc/notes/grounds.md).
      - ``sparam`` bench, row ``rollett_k`` in all six states;
        ``make grounds``
    * - D4

@@ -13,5 +13,6 @@ A scratch run with the switch bodies moved to VSSA raised K at 0.3 nH from
 0.73 to 20.6 at tt, which confirmed the path, but the substrate is VSS and
 stays the only tapped ground. The fix is in the damping instead: sixty 30 um
 MIM units (about 110 pF) behind 2.4 ohm of res_generic_po and four units
-directly on VDD. The same ff_cold runs then gave K of 15.7 at 0.1 nH and 3.5 at
-0.2 nH, and the tt run 15.6 at 0.2 nH.
+directly on VDD. The same ff_cold runs, still on the schematic, then gave K of
+15.7 at 0.1 nH and 3.5 at 0.2 nH, and the tt run 15.6 at 0.2 nH. On the
+extracted core `make grounds` gives 1.34 at 0.2 nH at ff_cold (doc/notes/grounds.md).
