@@ -21,10 +21,7 @@ Xbias en ilna_out ibuf_out vdd vss bias
 Vilna ilna_out ilna 0
 Vibuf ibuf_out ibuf 0
 
-Xlg  source lnain ind_q10 l=5.1n
-Xlna lnain lnasrc tank ilna vdd vss lna_core
-Xls  lnasrc 0 ind_q10 l=0.15n
-Xld  vdd tank ind_q10 l=3.2n
+Xlna source 0 tank ilna vdd vss lna
 Xbuf tank rfout ibuf vdd vss buffer
 
 * ------------------------------------------------------------------------------

@@ -19,11 +19,8 @@ Eskarn LNA core bench
 Xbias en ilna ibuf vdd vss bias
 Vilna ilna ibias 0
 
-Xlg  source lnain ind_q10 l=5.1n
-Xlna lnain src tank ibias vdd vss lna_core
-Xls  src src_return ind_q10 l=0.15n
+Xlna source src_return tank ibias vdd vss lna
 Vsrc src_return 0 0
-Xld  vdd tank ind_q10 l=3.2n
 Xbuf tank rfout ibuf vdd vss buffer
 
 * ------------------------------------------------------------------------------

@@ -19,21 +19,27 @@ Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 .ends attenuator
 
 * ------------------------------------------------------------------------------
+* LNA core with its lumped inductors
+* ------------------------------------------------------------------------------
+* One wiring for the chain and for the benches of the drawn LNA core and bias.
+* RETURN is the far end of Ls, and OUT the tank that Ld feeds from VDD.
+.subckt lna IN RETURN OUT IBIAS VDD VSS
+Xlg   IN    gate ind_q10 l=5.1n
+Xcore gate  src  OUT IBIAS VDD VSS lna_core
+Xls   src   RETURN ind_q10 l=0.15n
+Xld   VDD   OUT  ind_q10 l=3.2n
+.ends lna
+
+* ------------------------------------------------------------------------------
 * Receive front end
 * ------------------------------------------------------------------------------
-* VSSRF is the package ground that the LNA source's down-bonds reach. Ls below
+* VSSRF is the package ground that the LNA source's down-bonds reach. Ls in lna
 * models those bonds, so the pin is the far end of Ls.
 .subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSRF
 
 Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB attenuator
 
-* ------------------------------------------------------------------------------
-* LNA with its lumped inductors
-* ------------------------------------------------------------------------------
-Xlg  attout lnain ind_q10 l=5.1n
-Xlna lnain lnasrc tank ilna VDD VSS lna_core
-Xls  lnasrc VSSRF ind_q10 l=0.15n
-Xld  VDD tank     ind_q10 l=3.2n
+Xlna attout VSSRF tank ilna VDD VSS lna
 
 * ------------------------------------------------------------------------------
 * Output buffer and bias
