@@ -14,9 +14,19 @@ PYTHON    ?= python3
 PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps netlists layout layout-png sim test unit signoff pending target grounds crossings clean
+.PHONY: all deps netlists layout model layout-png sim test unit signoff pending target grounds crossings clean
 
-all: netlists layout
+all: netlists layout model
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+model: build/model/eskarn.osdi
+
+build/model/eskarn.osdi: model/eskarn.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Python packages of the budget code
@@ -145,7 +155,7 @@ test: unit signoff pending
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists layout
+signoff: deps netlists layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

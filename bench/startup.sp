@@ -31,12 +31,12 @@ Rload   rfout vss 50
 .option method=gear
 
 .control
-save i(vsup) i(vlna) @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vsup) i(vlna) @m.xdut.xamp.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 10n 40u
 
 let supply = -i(vsup)
 let lna = i(vlna)
-let follower = @m.xdut.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+let follower = @m.xdut.xamp.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
 
 meas tran supply_early find supply at=12u
 meas tran supply_final find supply at=40u

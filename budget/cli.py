@@ -104,25 +104,37 @@ def segment_gain(time, emf, output, start, stop, periods):
     return abs(source), tone.transducer_gain_db(result, abs(source))
 
 
-def command_compress(args):
-    time, vectors = read_table(run_folder(args.dir) / "compress.dat")
-    envelope = vector(vectors, "v(envelope)")
+def compression_sweep(path, periods):
+    """Input power and gain at each step of a stepped-tone run's table."""
+    time, vectors = read_table(path)
+    envelope = vector(vectors, "v(envelope)", path)
     spans = [span for span in segments(time, envelope, 1e-6) if span[1] - span[0] > 0]
     powers, gains = [], []
     for start, stop in spans:
         level = np.interp(stop, time, envelope)
         if level <= 0:
             continue
-        amplitude, gain = segment_gain(time, vector(vectors, "v(emf)"), vector(vectors, "output"),
-                                       start, stop, args.periods)
+        amplitude, gain = segment_gain(time, vector(vectors, "v(emf)", path), vector(vectors, "output", path),
+                                       start, stop, periods)
         powers.append(tone.available_dbm(amplitude))
         gains.append(gain)
     if len(powers) < 3:
-        raise DataError("fewer than three power steps found in compress.dat")
+        raise DataError(f"fewer than three power steps found in {path}")
+    return powers, gains
+
+
+def compression_point(path, periods):
+    """Small-signal gain and input P1dB of a stepped-tone run."""
+    powers, gains = compression_sweep(path, periods)
     point = tone.p1db(powers, gains)
     if point is None:
-        raise DataError(f"gain never fell by 1 dB up to {max(powers):.1f} dBm")
-    show("gain_db", tone.sweep(powers, gains)[2])
+        raise DataError(f"{path}: gain never fell by 1 dB up to {max(powers):.1f} dBm")
+    return tone.sweep(powers, gains)[2], point
+
+
+def command_compress(args):
+    gain, point = compression_point(run_folder(args.dir) / "compress.dat", args.periods)
+    show("gain_db", gain)
     show("p1db_dbm", point)
 
 

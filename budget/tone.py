@@ -79,3 +79,28 @@ def p1db(input_dbm, gain_db, reference_points=2):
             fraction = (1 - drop[index - 1]) / (drop[index] - drop[index - 1])
             return float(power[index - 1] + fraction * (power[index] - power[index - 1]))
     return None
+
+
+def two_tone_iip3(time, emf, output, low_hz, high_hz, start, window):
+    """Input third-order intercept, in dBm, of a run with two equal tones.
+
+    The tones' EMFs sum in emf behind Z0, output is across the Z0 load, and
+    every tone and product must repeat a whole number of times in window
+    seconds from start. Each tone is paired with the product beside it
+    (2 f1 - f2 below the low tone, 2 f2 - f1 above the high one), and the
+    mean of the two intercepts is returned.
+    """
+    def peak(signal, frequency):
+        periods = frequency * window
+        if frequency <= 0 or abs(periods - round(periods)) > 1e-6 * periods:
+            raise DataError(f"{frequency:g} Hz does not repeat a whole number of times in {window:g} s")
+        return abs(fundamental(time, signal, frequency, start, int(round(periods))))
+
+    pairs = ((low_hz, 2 * low_hz - high_hz), (high_hz, 2 * high_hz - low_hz))
+    intercepts = []
+    for tone_hz, product_hz in pairs:
+        source, wanted, product = peak(emf, tone_hz), peak(output, tone_hz), peak(output, product_hz)
+        if min(source, wanted, product) <= 0:
+            raise DataError(f"the tone at {tone_hz:g} Hz or its product is missing from the run")
+        intercepts.append(available_dbm(source) + 10 * math.log10(wanted / product))
+    return float(np.mean(intercepts))

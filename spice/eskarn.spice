@@ -31,15 +31,15 @@ Xld   VDD   OUT  ind_q10 l=3.2n
 .ends lna
 
 * ------------------------------------------------------------------------------
-* Receive front end
+* Amplifier: LNA, buffer, bias and supply decoupling
 * ------------------------------------------------------------------------------
-* VSSRF is the package ground that the LNA source's down-bonds reach. Ls in lna
-* models those bonds, so the pin is the far end of Ls.
-.subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSRF
+* Everything of the chain after the attenuator, so that the model bench can
+* simulate it alone. VSSRF is the package ground that the LNA source's
+* down-bonds reach. Ls in lna models those bonds, so the pin is the far end of
+* Ls.
+.subckt amplifier IN RFOUT EN VDD VSS VSSRF
 
-Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB attenuator
-
-Xlna attout VSSRF tank ilna VDD VSS lna
+Xlna IN VSSRF tank ilna VDD VSS lna
 
 * ------------------------------------------------------------------------------
 * Output buffer and bias
@@ -127,4 +127,12 @@ XCdamp60 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ------------------------------------------------------------------------------
 Xw_buf  RFOUT VSS                                 wires_buffer
 
+.ends amplifier
+
+* ------------------------------------------------------------------------------
+* Receive front end
+* ------------------------------------------------------------------------------
+.subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSRF
+Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB attenuator
+Xamp attout RFOUT EN VDD VSS VSSRF amplifier
 .ends eskarn
