@@ -81,6 +81,18 @@ def command_target(args):
     show("available_loss_db", sparam.available_loss_db(network, args.freq))
 
 
+def command_touchstone(args):
+    network = load_network(args)
+    comments = [
+        "Eskarn receive front end, whole chain from RFIN (port 1) to RFOUT (port 2), 50 ohm",
+        "port 2 is referred to VSS, the return of the mixer on the same die",
+        f"corner {args.corner}, state {args.state}, bench {args.bench}, commit {args.commit}",
+        "atten, lna_core and bias from their extracted layouts, buffer and sw_driver from their schematics",
+    ]
+    sparam.write_touchstone(network, args.out, comments)
+    print(f"wrote {args.out}")
+
+
 # ------------------------------------------------------------------------------
 # Tone runs
 # ------------------------------------------------------------------------------
@@ -104,8 +116,9 @@ def segment_gain(time, emf, output, start, stop, periods):
     return abs(source), tone.transducer_gain_db(result, abs(source))
 
 
-def command_compress(args):
-    time, vectors = read_table(run_folder(args.dir) / "compress.dat")
+def compress_sweep(folder, periods=8):
+    """Available input power (dBm) and gain (dB) at each step of a compress run."""
+    time, vectors = read_table(Path(folder) / "compress.dat")
     envelope = vector(vectors, "v(envelope)")
     spans = [span for span in segments(time, envelope, 1e-6) if span[1] - span[0] > 0]
     powers, gains = [], []
@@ -114,11 +127,16 @@ def command_compress(args):
         if level <= 0:
             continue
         amplitude, gain = segment_gain(time, vector(vectors, "v(emf)"), vector(vectors, "output"),
-                                       start, stop, args.periods)
+                                       start, stop, periods)
         powers.append(tone.available_dbm(amplitude))
         gains.append(gain)
     if len(powers) < 3:
         raise DataError("fewer than three power steps found in compress.dat")
+    return powers, gains
+
+
+def command_compress(args):
+    powers, gains = compress_sweep(run_folder(args.dir), args.periods)
     point = tone.p1db(powers, gains)
     if point is None:
         raise DataError(f"gain never fell by 1 dB up to {max(powers):.1f} dBm")
@@ -173,6 +191,15 @@ def parser():
         sub.add_argument("dir", nargs="?", help="run folder with port1.dat and port2.dat")
         sub.set_defaults(run=run)
     commands.choices["target"].add_argument("--freq", type=float, default=TONE_HZ)
+
+    touchstone = commands.add_parser("touchstone", help="Touchstone file of a sparam run")
+    touchstone.add_argument("dir", help="run folder with port1.dat and port2.dat")
+    touchstone.add_argument("out", help="the .s2p file to write")
+    touchstone.add_argument("--corner", required=True)
+    touchstone.add_argument("--state", type=int, required=True)
+    touchstone.add_argument("--bench", default="sparam")
+    touchstone.add_argument("--commit", required=True, help="git describe of the tree that ran")
+    touchstone.set_defaults(run=command_touchstone)
 
     for name, run, periods in (("compress", command_compress, 8), ("function", command_function, 16)):
         sub = commands.add_parser(name, help=f"figures of the {name} bench")

@@ -2,6 +2,8 @@
 # sparam.py: S-parameters and stability from ngspice AC runs
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import skrf
 
@@ -108,3 +110,21 @@ def available_loss_db(network, frequency):
     s = network.s[at(network, frequency)]
     gain = abs(s[1, 0]) ** 2 / (1 - abs(s[1, 1]) ** 2)
     return float(-10 * np.log10(gain))
+
+
+def write_touchstone(network, path, comments=()):
+    """Write network as a Touchstone 1.0 file in GHz, real and imaginary, with comment lines."""
+    path = Path(path)
+    if network.nports != 2:
+        raise DataError(f"a two-port was expected, not {network.nports} ports")
+    if not np.all(np.isfinite(network.s)):
+        raise DataError("an S-parameter is not finite")
+    copy = network.copy()
+    copy.name = path.stem
+    copy.frequency.unit = "ghz"
+    copy.comments = "\n".join(comments)
+    text = copy.write_touchstone(return_string=True, skrf_comment=False, form="ri",
+                                 format_spec_freq="{:.9g}", format_spec_A="{:.12e}", format_spec_B="{:.12e}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -253,3 +253,52 @@ def test_empty_table_fails(tmp_path):
     (tmp_path / "port1.dat").write_text("frequency v(rfin)\n")
     with pytest.raises(DataError, match="no data rows"):
         read_table(tmp_path / "port1.dat")
+
+
+# ------------------------------------------------------------------------------
+# Touchstone files
+# ------------------------------------------------------------------------------
+
+def test_touchstone_round_trip(tmp_path):
+    network = load("sparam_rising")
+    path = sparam.write_touchstone(network, tmp_path / "known.s2p", ["corner tt, state 3"])
+    back = sparam.skrf.Network(str(path))
+    assert back.f == pytest.approx(network.f, rel=1e-9)
+    assert back.s == pytest.approx(network.s, rel=1e-9, abs=1e-12)
+    assert np.all(back.z0 == 50)
+    figures = sparam.figures(back)
+    assert figures["s21_db"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["s12_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-6)
+    assert figures["s22_db"] == pytest.approx(20 * math.log10(abs(-0.3 + 0.2j)), abs=1e-6)
+    assert figures["k_min"] == pytest.approx(sparam.figures(network)["k_min"], rel=1e-9)
+
+
+def test_touchstone_columns_in_two_port_order(tmp_path):
+    # Touchstone 1.0 lists a two-port as S11 S21 S12 S22
+    path = sparam.write_touchstone(load("sparam_rising"), tmp_path / "known.s2p")
+    row = next(line for line in path.read_text().splitlines() if line and line[0].isdigit())
+    values = [float(word) for word in row.split()]
+    assert values[0] == pytest.approx(0.5)
+    assert values[3:5] == pytest.approx([3, -1])
+    assert values[5:7] == pytest.approx([0, 0.05])
+    assert values[7:9] == pytest.approx([-0.3, 0.2])
+
+
+def test_cli_touchstone_names_its_run(tmp_path, capsys):
+    out = tmp_path / "eskarn_tt_state2.s2p"
+    assert cli.main(["touchstone", str(CASES / "sparam_falling"), str(out),
+                     "--corner", "ss_hot", "--state", "2", "--commit", "abc1234-dirty"]) == 0
+    text = out.read_text()
+    assert "# GHz S RI R 50" in text
+    header = [line for line in text.splitlines() if line.startswith("!")]
+    assert any("corner ss_hot, state 2, bench sparam, commit abc1234-dirty" in line for line in header)
+    assert sparam.figures(sparam.skrf.Network(str(out)))["s21_db"] == pytest.approx(10.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing_port", "garbled", "no_such_run"])
+def test_cli_touchstone_bad_run_fails(case, tmp_path, capsys):
+    out = tmp_path / "bad.s2p"
+    assert cli.main(["touchstone", str(CASES / case), str(out),
+                     "--corner", "tt", "--state", "0", "--commit", "abc1234"]) == 1
+    assert "budget:" in capsys.readouterr().err
+    assert not out.exists()
