@@ -14,7 +14,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps netlists layout layout-png sim test unit signoff pending target grounds crossings clean
+.PHONY: all deps netlists layout layout-png sim test unit signoff pending target grounds crossings touchstone plots clean
 
 all: netlists layout
 
@@ -135,6 +135,48 @@ crossings: deps netlists layout
 	  grep -E "ngspice|exited|no value|not measured" build/crossings.log | sed 's/^/- /' | grep . || echo "none"; \
 	} > $(CROSSING_NOTE).new && mv $(CROSSING_NOTE).new $(CROSSING_NOTE)
 	@cat $(CROSSING_NOTE)
+
+# ------------------------------------------------------------------------------
+# Touchstone files and datasheet plots
+# ------------------------------------------------------------------------------
+# signoff sim exits non-zero whenever a row misses, and the state-0 rows miss in
+# the other states, so its exit status is only reported. A run that left no
+# data stops the writers below. signoff names a run folder by the state as a
+# real number (tt_state_0.0), so both spellings are looked for.
+
+ALL_CORNERS    := tt,ss_hot,ss_cold,ff_cold
+ALL_STATES     := 0,1,2,3,4,5
+TOUCHSTONE_DIR := build/touchstone
+PLOTS_DIR      := build/plots
+
+touchstone: deps netlists layout
+	@mkdir -p $(TOUCHSTONE_DIR)
+	@rm -f $(TOUCHSTONE_DIR)/*.s2p
+	signoff sim signoff/eskarn.toml sparam --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --at state=$(ALL_STATES) --out $(TOUCHSTONE_DIR)/sim > $(TOUCHSTONE_DIR)/sim.log 2>&1 \
+	  || echo "touchstone: signoff sim exited non-zero, see $(TOUCHSTONE_DIR)/sim.log"
+	@commit=$$(git describe --always --dirty); \
+	for corner in $$(echo $(ALL_CORNERS) | tr , ' '); do \
+	  for state in $$(echo $(ALL_STATES) | tr , ' '); do \
+	    run=$(TOUCHSTONE_DIR)/sim/spec/sparam/$${corner}_state_$${state}; \
+	    [ -d $$run ] || run=$$run.0; \
+	    $(PYTHON) -m budget touchstone $$run $(TOUCHSTONE_DIR)/eskarn_$${corner}_state$${state}.s2p \
+	      --corner $$corner --state $$state --commit $$commit || exit 1; \
+	  done; \
+	done
+
+plots: deps netlists layout
+	@mkdir -p $(PLOTS_DIR)
+	signoff sim signoff/eskarn.toml sparam --corner tt,ff_cold --samples 0 -j $(JOBS) \
+	  --at state=$(ALL_STATES) --out $(PLOTS_DIR)/sparam > $(PLOTS_DIR)/sparam.log 2>&1 \
+	  || echo "plots: signoff sim exited non-zero, see $(PLOTS_DIR)/sparam.log"
+	signoff sim signoff/eskarn.toml noise_sweep compress --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --at state=0 --out $(PLOTS_DIR)/state0 > $(PLOTS_DIR)/state0.log 2>&1 \
+	  || echo "plots: signoff sim exited non-zero, see $(PLOTS_DIR)/state0.log"
+	signoff sim signoff/eskarn.toml steps --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --out $(PLOTS_DIR)/steps > $(PLOTS_DIR)/steps.log 2>&1 \
+	  || echo "plots: signoff sim exited non-zero, see $(PLOTS_DIR)/steps.log"
+	$(PYTHON) scripts/plots.py $(PLOTS_DIR) doc/plots
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -122,7 +122,7 @@ def write_touchstone(network, path, comments=()):
     copy = network.copy()
     copy.name = path.stem
     copy.frequency.unit = "ghz"
-    copy.comments = "\n".join(comments)
+    copy.comments = "\n".join(f" {line}" for line in comments)
     text = copy.write_touchstone(return_string=True, skrf_comment=False, form="ri",
                                  format_spec_freq="{:.9g}", format_spec_A="{:.12e}", format_spec_B="{:.12e}")
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -156,6 +156,8 @@ The targets below run outside CI, and each writes its record.
 | `make grounds` | sweeps VSS, VSSA and VSSB from 0 to 0.5 nH at tt and ff_cold into doc/notes/grounds.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges into doc/notes/crossings.md |
 | `make layout-png` | the pictures of the drawn cells under doc/ |
+| `make touchstone` | the whole chain's S-parameters at every corner and state into build/touchstone/eskarn_CORNER_stateK.s2p |
+| `make plots` | the datasheet curves and their figures into doc/plots/ |
 
 ## 5 Files
 
@@ -167,8 +169,8 @@ The project is laid out as follows.
 | layout/ | Magic scripts of atten, lna_core and bias, the drawing procedures that bias and lna_core share, and the picture script |
 | spice/ | top cell, lumped inductors and estimated wire loads of the cells still on the schematic |
 | bench/ | ngspice benches and their shared fixture |
-| budget/ | budget code: pads, Friis cascade, S-parameters, matching load, tone figures |
-| scripts/ | the table writer of the sweep notes |
+| budget/ | budget code: pads, Friis cascade, S-parameters, Touchstone files, matching load, tone figures |
+| scripts/ | the table writer of the sweep notes and the datasheet plot script |
 | tests/ | known-answer tests, cases the project writes in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configurations (chain, crossings and one a drawn cell), locked limits and the pending list |
-| doc/ | design review table, notes on design failures and the layout pictures |
+| doc/ | design review table, notes on design failures, the layout pictures and the datasheet plots |
