@@ -14,7 +14,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps netlists layout model layout-png sim test unit signoff pending target grounds crossings touchstone plots clean
+.PHONY: all deps netlists layout model layout-png sim test unit signoff pending target grounds crossings touchstone plots model-records clean
 
 all: netlists layout model
 
@@ -187,6 +187,21 @@ plots: deps netlists layout
 	  --out $(PLOTS_DIR)/steps > $(PLOTS_DIR)/steps.log 2>&1 \
 	  || echo "plots: signoff sim exited non-zero, see $(PLOTS_DIR)/steps.log"
 	$(PYTHON) scripts/plots.py $(PLOTS_DIR) doc/plots
+
+# ------------------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------------------
+# The model bench at every corner, then the full compression curve and a
+# two-tone sweep on the model with each corner's cards.
+
+MODEL_NOTE := doc/notes/model-records.md
+
+model-records: deps netlists layout model
+	@mkdir -p build/model
+	signoff sim signoff/eskarn.toml model --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/model/sim > build/model/sim.log 2>&1 \
+	  || echo "model-records: signoff sim exited non-zero, see build/model/sim.log"
+	$(PYTHON) scripts/model_records.py build/model/sim doc/plots $(MODEL_NOTE)
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -81,14 +81,19 @@ def p1db(input_dbm, gain_db, reference_points=2):
     return None
 
 
-def two_tone_iip3(time, emf, output, low_hz, high_hz, start, window):
-    """Input third-order intercept, in dBm, of a run with two equal tones.
+def load_dbm(output_peak):
+    """Power of a tone of output_peak volts across the Z0 load."""
+    return 10 * math.log10(abs(output_peak) ** 2 / (2 * Z0) / 1e-3)
+
+
+def two_tone_levels(time, emf, output, low_hz, high_hz, start, window):
+    """Available input power a tone, and the output powers of the tones and products.
 
     The tones' EMFs sum in emf behind Z0, output is across the Z0 load, and
     every tone and product must repeat a whole number of times in window
     seconds from start. Each tone is paired with the product beside it
-    (2 f1 - f2 below the low tone, 2 f2 - f1 above the high one), and the
-    mean of the two intercepts is returned.
+    (2 f1 - f2 below the low tone, 2 f2 - f1 above the high one), and each
+    figure is the mean of the two sides in dB.
     """
     def peak(signal, frequency):
         periods = frequency * window
@@ -97,10 +102,20 @@ def two_tone_iip3(time, emf, output, low_hz, high_hz, start, window):
         return abs(fundamental(time, signal, frequency, start, int(round(periods))))
 
     pairs = ((low_hz, 2 * low_hz - high_hz), (high_hz, 2 * high_hz - low_hz))
-    intercepts = []
+    levels = []
     for tone_hz, product_hz in pairs:
         source, wanted, product = peak(emf, tone_hz), peak(output, tone_hz), peak(output, product_hz)
         if min(source, wanted, product) <= 0:
             raise DataError(f"the tone at {tone_hz:g} Hz or its product is missing from the run")
-        intercepts.append(available_dbm(source) + 10 * math.log10(wanted / product))
-    return float(np.mean(intercepts))
+        levels.append((available_dbm(source), load_dbm(wanted), load_dbm(product)))
+    return tuple(float(np.mean(column)) for column in zip(*levels))
+
+
+def two_tone_iip3(time, emf, output, low_hz, high_hz, start, window):
+    """Input third-order intercept, in dBm, of a run with two equal tones.
+
+    The intercept is the input power a tone plus half the tones' lead over
+    their products at the output.
+    """
+    input_dbm, tone_dbm, product_dbm = two_tone_levels(time, emf, output, low_hz, high_hz, start, window)
+    return input_dbm + (tone_dbm - product_dbm) / 2

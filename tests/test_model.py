@@ -262,3 +262,32 @@ def test_intercept_needs_whole_periods():
     time, emf, output = two_tone(1e-3, 3.0, 40.0)
     with pytest.raises(DataError):
         tone.two_tone_iip3(time, emf, output, 2.445e9, 2.455e9, 20e-9, 150.3e-9)
+
+
+def test_levels_of_a_cubic():
+    linear, cubic, amplitude = 3.0, 40.0, 1e-3
+    time, emf, output = two_tone(amplitude, linear, cubic)
+    input_dbm, tone_dbm, product_dbm = tone.two_tone_levels(time, emf, output, 2.445e9, 2.455e9,
+                                                            20e-9, 200e-9)
+    assert input_dbm == pytest.approx(tone.available_dbm(2 * amplitude), abs=0.005)
+    assert tone_dbm == pytest.approx(tone.load_dbm(linear * amplitude), abs=0.01)
+    assert product_dbm == pytest.approx(tone.load_dbm(0.75 * cubic * amplitude ** 3), abs=0.01)
+
+
+def test_load_power():
+    assert tone.load_dbm(1.0) == pytest.approx(10.0)
+    assert tone.load_dbm(-0.1) == pytest.approx(-10.0)
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def test_intercept_of_straight_lines():
+    from scripts.model_records import intercept
+    levels = np.array([(p, p + 16, 3 * p + 40) for p in (-40, -35, -30, -25, -20)])
+    iip3, gain, offset = intercept(levels)
+    assert iip3 == pytest.approx(-12.0)
+    assert gain == pytest.approx(16.0)
+    with pytest.raises(DataError):
+        intercept(levels[-1:])
