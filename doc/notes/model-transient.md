@@ -1,10 +1,10 @@
 # Model transients: derivative loops and the tanh's input
 
 The amplifier's cross terms first took their imaginary parts as a derivative
-of the port current over w0. In the model bench's stepped tone, ngspice
-stopped with "Timestep too small" at the first step edge above about +6 dBm
-(tt), because the derivatives of the three port currents closed loops among
-themselves. Each cross term now acts on a quadrature signal, the derivative
+of the port current over w0. At tt ngspice stopped with "Timestep too small"
+at a step edge of the stepped tone, at 210 ns (+8 dBm) in the model chain and
+at 160 ns in a scratch run of the amplifier alone, because the derivatives of
+the three port currents closed loops among themselves. Each cross term now acts on a quadrature signal, the derivative
 rolled off by a pole at ten times 2.45 GHz, with its coefficients set so that
 the term is still exact at 2.45 GHz. The stepped tone and the two-tone run
 then finish without a change of integration method.
