@@ -58,9 +58,11 @@ or test of this project that covers it. No limit was eased for any of them.
      - A model that chains gains or real port resistances misses
        1/(1 - S22 S11), 0.5 to 1.1 dB of S21 in state 0.
      - serious
-     - The model composes the blocks through their complex port impedances.
-     - row ``model_s21_error_db``; the model bench is not built yet and
-       stands on the pending list
+     - Each block of the model is its complex impedance matrix at 2.45 GHz,
+       and the simulator composes the blocks through their ports.
+     - ``model`` bench, row ``model_s21_error_db`` in each state at every
+       corner; planted fault ``model_real_ports``, which keeps only the real
+       part of the amplifier's matrix
    * - R6
      - A gate bias resistor of 3 to 5 kohm adds up to 1 to the noise factor.
      - serious
@@ -232,10 +234,13 @@ element changed at a time. Each case changed the plan, and no limit was eased.
        is also the body of M1 and of every switch on the line.
      - serious
      - VSS is 0.1 nH in every bench and the damped decoupling of D3 holds K
-       at 0.2 nH. The model's block benches must use the same package.
+       at 0.2 nH. The model's block runs use the same package, and VSS is a
+       terminal of both model blocks, joined in the model's deck through the
+       same bond (doc/notes/model-vss-terminal.md), because two-ports run in
+       the package still missed 0.74 dB in state 0.
      - ``sparam`` bench, row ``rollett_k`` in state 0 at tt and ff_cold;
-       ``make grounds``; the model bench is not built yet and stands on the
-       pending list
+       ``make grounds``; ``model`` bench, row ``model_s21_error_db`` in state
+       0
    * - V2
      - A load conjugate to the attenuator's output leaves
        abs(S11) = 1 - 1/L at RFIN through a bypass of loss L.
