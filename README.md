@@ -132,6 +132,7 @@ The project needs the tools below, on PATH.
 | xschem | netlists the leaf cells with the kit's xschemrc |
 | Magic | draws atten, lna_core and bias from their scripts in layout/ |
 | ngspice 45 | every bench |
+| OpenVAF | compiles the Verilog-A model (model/eskarn.va) for ngspice |
 | sky130A under PDK_ROOT | models, device generators and xschem symbols |
 | Python 3.11 | budget code and its tests, with the packages of requirements.txt |
 | KLayout's Python module ($PYTHON_EXE) | the layout pictures in doc/ (`make layout-png`) |
@@ -158,6 +159,7 @@ The targets below run outside CI, and each writes its record.
 | `make layout-png` | the pictures of the drawn cells under doc/ |
 | `make touchstone` | the whole chain's S-parameters at every corner and state into build/touchstone/eskarn_CORNER_stateK.s2p |
 | `make plots` | the datasheet curves and their figures into doc/plots/ |
+| `make model-records` | the model bench at every corner, then the model's full compression curve and a two-tone sweep into doc/plots/ and doc/notes/model-records.md |
 
 ## 5 Files
 
@@ -168,9 +170,10 @@ The project is laid out as follows.
 | xschem/ | leaf cells atten, sw_driver, bias, lna_core and buffer, with the script that types out atten from its section table |
 | layout/ | Magic scripts of atten, lna_core and bias, the drawing procedures that bias and lna_core share, and the picture script |
 | spice/ | top cell, lumped inductors and estimated wire loads of the cells still on the schematic |
-| bench/ | ngspice benches and their shared fixture |
+| bench/ | ngspice benches and their shared fixture; bench/model/ holds the model bench's decks |
+| model/ | Verilog-A model, its extraction from the block runs, the model bench and the model's subcircuit |
 | budget/ | budget code: pads, Friis cascade, S-parameters, Touchstone files, matching load, tone figures |
-| scripts/ | the table writer of the sweep notes and the datasheet plot script |
+| scripts/ | the table writer of the sweep notes, the datasheet plot script and the model records script |
 | tests/ | known-answer tests, cases the project writes in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configurations (chain, crossings and one a drawn cell), locked limits and the pending list |
 | doc/ | design review table, notes on design failures, the layout pictures and the datasheet plots |
