@@ -18,12 +18,53 @@ def limits(path):
     return rows
 
 
+def figure_limits(path, bench):
+    rows = {}
+    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+        owner, _, figure = row["figure"].partition(".")
+        if owner == bench:
+            rows[figure] = (row.get("min"), row.get("max"), row.get("about", row["name"]))
+    return rows
+
+
 def read(values_path):
     path = Path(values_path)
     if not path.is_file():
         raise SystemExit(f"sweep_note: {path} is missing, so the sweep did not run")
     with path.open() as handle:
         return list(csv.DictReader(handle))
+
+
+PRINTED = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<text>.*)$")
+FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+
+
+def printed(log_path, bench, columns):
+    """Records and failures from the lines that signoff sim printed for one bench.
+
+    A bench that no row uses leaves values.csv empty, so its figures are read
+    from the printed lines. A column that a run did not print gets an empty
+    value, which the table counts as a miss.
+    """
+    path = Path(log_path)
+    if not path.is_file():
+        raise SystemExit(f"sweep_note: {path} is missing, so the sweep did not run")
+    records, failures = [], []
+    for line in path.read_text().splitlines():
+        match = PRINTED.match(line)
+        if not match or match["bench"] != bench:
+            continue
+        figures = [FIGURE.match(part) for part in match["text"].split(", ")]
+        if all(figures):
+            values = {figure["name"]: figure["value"] for figure in figures}
+            records += [{"row": name, "where": match["where"], "value": value} for name, value in values.items()]
+            records += [{"row": name, "where": match["where"], "value": ""} for name in columns if name not in values]
+        else:
+            records += [{"row": name, "where": match["where"], "value": ""} for name in columns]
+            failures.append(f"{match['where']}: {match['text']}")
+    if not records:
+        raise SystemExit(f"sweep_note: {path} holds no run of bench {bench}")
+    return records, failures
 
 
 def place(where):
@@ -79,13 +120,26 @@ def table(records, bounds, columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="markdown table of a signoff sim sweep")
-    parser.add_argument("values", help="spec/values.csv of the sweep")
+    parser.add_argument("values", help="spec/values.csv of the sweep, or its printed log with --printed")
     parser.add_argument("--limits", default="signoff/eskarn.limits.toml")
-    parser.add_argument("--rows", required=True, help="row names, with commas")
+    parser.add_argument("--rows", required=True, help="row names, or with --printed figure names, with commas")
+    parser.add_argument("--printed", metavar="BENCH", help="read BENCH's printed figures from the log")
     args = parser.parse_args(argv)
+    columns = args.rows.split(",")
+
+    # figures of a bench that no row uses
+    if args.printed:
+        records, failures = printed(args.values, args.printed, columns)
+        text, misses = table(records, figure_limits(args.limits, args.printed), columns)
+        print(text)
+        print()
+        print(f"Cells outside the specification's limits or without a figure: {misses}.")
+        print()
+        print("Runs that gave no figure:")
+        print("\n".join(f"- {failure}" for failure in failures) or "none")
+        return 0
 
     bounds = limits(args.limits)
-    columns = args.rows.split(",")
     unknown = [name for name in columns if name not in bounds]
     if unknown:
         raise SystemExit(f"sweep_note: no such row {', '.join(unknown)}")

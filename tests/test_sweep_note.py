@@ -49,3 +49,51 @@ def test_garbled_value_is_no_figure_and_a_miss():
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(SystemExit, match="did not run"):
         sweep_note.read(tmp_path / "values.csv")
+
+
+# ------------------------------------------------------------------------------
+# Printed figures of a bench without a row
+# ------------------------------------------------------------------------------
+
+PRINTED_LOG = """\
+powerdown tt: disabled_na=14.1, enabled_ma=12.7
+powerdown ss_hot: the measure on found nothing, and other figures rest on it; see run.log
+powerdown ff_cold: disabled_na=17.2
+sparam tt: s21_db=16.4
+Not a sign-off. Schematic of buffer, sw_driver; runs in build/powerdown/spec
+"""
+
+
+def test_printed_figures_fill_the_table(tmp_path):
+    log = tmp_path / "powerdown.log"
+    log.write_text(PRINTED_LOG)
+    records, failures = sweep_note.printed(log, "powerdown", ["disabled_na", "enabled_ma"])
+    text, misses = sweep_note.table(records, {}, ["disabled_na", "enabled_ma"])
+    assert "| tt | 14.1 | 12.7 |" in text
+    assert "| ss_hot | no figure | no figure |" in text
+    assert "| ff_cold | 17.2 | no figure |" in text
+    assert "sparam" not in text and misses == 3
+    assert failures == ["ss_hot: the measure on found nothing, and other figures rest on it; see run.log"]
+
+
+def test_printed_states_fold_into_the_corner(tmp_path):
+    log = tmp_path / "strong.log"
+    log.write_text("strong_input tt state=5.0: p1db_dbm=10.174, gain_db=-14.184\n")
+    records, failures = sweep_note.printed(log, "strong_input", ["p1db_dbm"])
+    text, misses = sweep_note.table(records, {}, ["p1db_dbm"])
+    assert "| tt | 10.2 |" in text and misses == 0 and failures == []
+
+
+def test_printed_log_missing_or_without_the_bench_fails(tmp_path):
+    with pytest.raises(SystemExit, match="did not run"):
+        sweep_note.printed(tmp_path / "none.log", "powerdown", ["disabled_na"])
+    log = tmp_path / "other.log"
+    log.write_text("sparam tt: s21_db=16.4\n")
+    with pytest.raises(SystemExit, match="no run of bench powerdown"):
+        sweep_note.printed(log, "powerdown", ["disabled_na"])
+
+
+def test_figure_limits_follow_the_bench():
+    bounds = sweep_note.figure_limits(ROOT / "signoff" / "eskarn.limits.toml", "compress")
+    assert bounds["p1db_dbm"][:2] == (-24, None)
+    assert sweep_note.figure_limits(ROOT / "signoff" / "eskarn.limits.toml", "strong_input") == {}
