@@ -14,7 +14,8 @@ PYTHON    ?= python3
 PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps netlists layout layout-png sim test unit signoff pending target grounds crossings clean
+.PHONY: all deps netlists layout layout-png sim test unit signoff pending target grounds crossings \
+        strong-input powerdown datasheet clean
 
 all: netlists layout
 
@@ -135,6 +136,53 @@ crossings: deps netlists layout
 	  grep -E "ngspice|exited|no value|not measured" build/crossings.log | sed 's/^/- /' | grep . || echo "none"; \
 	} > $(CROSSING_NOTE).new && mv $(CROSSING_NOTE).new $(CROSSING_NOTE)
 	@cat $(CROSSING_NOTE)
+
+# ------------------------------------------------------------------------------
+# Strong input and power-down current
+# ------------------------------------------------------------------------------
+# Benches that no row uses leave values.csv empty, so the notes are read from
+# the figures that signoff sim prints. The compress bench's tone can't be moved
+# by --at, because its deck uses the levels outside braces, so strong_input.sp
+# carries the raised range.
+
+SHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+STRONG_NOTE   := doc/notes/strong-input.md
+POWER_NOTE    := doc/notes/powerdown.md
+
+strong-input: deps netlists layout
+	@mkdir -p build
+	@signoff sim signoff/eskarn.toml strong_input --corner $(SHEET_CORNERS) --samples 0 -j $(JOBS) \
+	  --at state=5 --out build/strong-input > build/strong-input.log || true
+	@{ echo "# Strong input"; echo; \
+	  echo "Written by \`make strong-input\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the strong_input bench in state 5 at the four"; \
+	  echo "corners, with atten, lna_core and bias from their extraction. The bench is the compress"; \
+	  echo "bench's stepped tone, 1 dB every 10 ns from -6 to +16 dBm available at RFIN. p1db_dbm is"; \
+	  echo "the available input power at which the gain first falls 1 dB below gain_db, the mean of"; \
+	  echo "the two lowest steps. rfin_high_v and rfin_low_v are the extremes of RFIN over the last"; \
+	  echo "step (+16 dBm). No row of the specification covers these figures, so only runs"; \
+	  echo "without a figure are marked."; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/strong-input.log --printed strong_input \
+	    --rows p1db_dbm,gain_db,rfin_high_v,rfin_low_v || exit 1; \
+	} > $(STRONG_NOTE).new && mv $(STRONG_NOTE).new $(STRONG_NOTE)
+	@cat $(STRONG_NOTE)
+
+powerdown: deps netlists layout
+	@mkdir -p build
+	@signoff sim signoff/eskarn.toml powerdown --corner $(SHEET_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/powerdown > build/powerdown.log || true
+	@{ echo "# Power-down current"; echo; \
+	  echo "Written by \`make powerdown\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the powerdown bench in state 0 at the four"; \
+	  echo "corners, with atten, lna_core and bias from their extraction. The supply ramps to the"; \
+	  echo "corner's VDD in 1 us with EN low, and the supply current is averaged in a transient"; \
+	  echo "over 0.4 to 0.5 s (disabled_early_na) and 0.9 to 1 s (disabled_na). EN then rises,"; \
+	  echo "and enabled_ma is the average 0.1 to 0.2 ms later. No row of the specification covers"; \
+	  echo "these figures, so only runs without a figure are marked."; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/powerdown.log --printed powerdown \
+	    --rows disabled_na,disabled_early_na,enabled_ma || exit 1; \
+	} > $(POWER_NOTE).new && mv $(POWER_NOTE).new $(POWER_NOTE)
+	@cat $(POWER_NOTE)
 
 # ------------------------------------------------------------------------------
 # Tests

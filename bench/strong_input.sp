@@ -1,0 +1,45 @@
+Eskarn strong input bench
+* ==============================================================================
+* strong_input.sp: compression at RFIN in the 30 dB state
+* ==============================================================================
+
+* The compress bench's stepped tone, raised so that it reaches the clamp of the
+* line's junctions near +4 dBm at RFIN. The levels are written in braces so that
+* signoff sim --at can move them, which the compress bench's own source can't.
+
+.param state=5
+.param first_dbm=-6 step_db=1 dwell=10n
+.include $ROOT/bench/fixture.spice
+
+* ------------------------------------------------------------------------------
+* Device and supply
+* ------------------------------------------------------------------------------
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb 0 eskarn
+Xpkg supply vdd vss vssa vssb 0 package
+Xctl att1 att2 att3 att4 att5 controls
+Vsup supply 0 {vdd}
+Ven  enable 0 {vdd}
+Ren  enable en 100
+
+* ------------------------------------------------------------------------------
+* Stepped tone, 50 ohm source and load
+* ------------------------------------------------------------------------------
+Benvelope envelope 0 V = sqrt(0.4 * pwr(10, ({first_dbm} + {step_db} * floor(time / {dwell})) / 10))
+Bemf      emf 0 V = v(envelope) * sin(2 * 3.14159265358979 * 2.45e9 * time)
+Rsource   emf rfin 50
+Rload     rfout vss 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(envelope) v(emf) v(rfin) v(rfout) v(vss)
+tran 4p 230n 0 4p
+let output = v(rfout) - v(vss)
+
+* RFIN's swing over the last step
+meas tran rfin_high_v max v(rfin) from=220n to=230n
+meas tran rfin_low_v min v(rfin) from=220n to=230n
+wrdata compress.dat v(envelope) v(emf) output
+.endc
+.end
