@@ -159,11 +159,12 @@ strong-input: deps netlists layout
 	  echo "corners, with atten, lna_core and bias from their extraction. The bench is the compress"; \
 	  echo "bench's stepped tone, 1 dB every 10 ns from -6 to +16 dBm available at RFIN. p1db_dbm is"; \
 	  echo "the available input power at which the gain first falls 1 dB below gain_db, the mean of"; \
-	  echo "the two lowest steps. rfin_high_v and rfin_low_v are the extremes of RFIN over the last"; \
-	  echo "step (+16 dBm). No row of the specification covers these figures, so only runs"; \
-	  echo "without a figure are marked."; echo; \
+	  echo "the two lowest steps. The rfin columns are the extremes of RFIN's voltage over the"; \
+	  echo "steps at +10 and +16 dBm. No row of the specification covers these figures, so only"; \
+	  echo "runs without a figure are marked."; echo; \
 	  $(PYTHON) scripts/sweep_note.py build/strong-input.log --printed strong_input \
-	    --rows p1db_dbm,gain_db,rfin_high_v,rfin_low_v || exit 1; \
+	    --rows p1db_dbm,gain_db,rfin_high_10dbm_v,rfin_low_10dbm_v,rfin_high_16dbm_v,rfin_low_16dbm_v \
+	    || exit 1; \
 	} > $(STRONG_NOTE).new && mv $(STRONG_NOTE).new $(STRONG_NOTE)
 	@cat $(STRONG_NOTE)
 
@@ -183,6 +184,19 @@ powerdown: deps netlists layout
 	    --rows disabled_na,disabled_early_na,enabled_ma || exit 1; \
 	} > $(POWER_NOTE).new && mv $(POWER_NOTE).new $(POWER_NOTE)
 	@cat $(POWER_NOTE)
+
+# ------------------------------------------------------------------------------
+# Datasheet tables
+# ------------------------------------------------------------------------------
+# The label takes the checked-out commit and the date of the run's values, so a
+# run made at another commit must be named by RUN_LABEL.
+
+RUN       ?= build/signoff/eskarn
+RUN_LABEL ?= signoff run signoff/eskarn.toml at commit $(shell git describe --always --dirty), \
+             $(shell date -u -r $(RUN)/spec/values.csv +%Y-%m-%d 2>/dev/null)
+
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py $(RUN)/spec/values.csv --run "$(strip $(RUN_LABEL))"
 
 # ------------------------------------------------------------------------------
 # Tests

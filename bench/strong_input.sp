@@ -37,9 +37,11 @@ save v(envelope) v(emf) v(rfin) v(rfout) v(vss)
 tran 4p 230n 0 4p
 let output = v(rfout) - v(vss)
 
-* RFIN's swing over the last step
-meas tran rfin_high_v max v(rfin) from=220n to=230n
-meas tran rfin_low_v min v(rfin) from=220n to=230n
+* RFIN's swing at +10 dBm and at +16 dBm, the default levels' 17th and last steps
+meas tran rfin_high_10dbm_v max v(rfin) from=160n to=170n
+meas tran rfin_low_10dbm_v min v(rfin) from=160n to=170n
+meas tran rfin_high_16dbm_v max v(rfin) from=220n to=230n
+meas tran rfin_low_16dbm_v min v(rfin) from=220n to=230n
 wrdata compress.dat v(envelope) v(emf) output
 .endc
 .end
