@@ -1,0 +1,704 @@
+==================================
+Eskarn 2.4 GHz receive front end
+==================================
+
+1 Design
+========
+
+Eskarn is a receive front end for the 2.4 GHz ISM band on SKY130. A switched pi
+attenuator of five sections sits between the 50 ohm antenna port RFIN and a
+single-ended cascode LNA with inductive source degeneration, and a source
+follower drives the 50 ohm mixer input RFOUT. A constant-gm reference biases the
+LNA through a replica of its input device, so gm and the real part of the input
+impedance hold over temperature. Every block is built from the kit's devices
+(nfet_01v8, pfet_01v8, res_generic_po, res_high_po and cap_mim_m3_1). Lg
+(5.1 nH), Ls (0.15 nH) and Ld (3.2 nH) are lumped inductors with a Q of 10 at
+2.45 GHz, placed outside the drawn core and attached in every simulation.
+
+.. code-block:: text
+
+               ATT1..ATT5                    EN
+                   |                          |
+            +------v------+             +-----v------+
+            | sw_driver x5|             |    bias    |  constant gm, start-up
+            +------+------+             +--+------+--+
+                   | S, P                  | ILNA | IBUF
+           +-----[ state-0 bypass ]-----+  |      |
+           |                            |  |      |
+    RFIN --+--[ atten: sections 1..5 ]--+--Lg--[ lna_core ]--+--[ buffer ]--RFOUT
+                 |                 |           |        |
+               VSSA              VSSB          Ls       Ld to VDD
+          (sections 1, 2)   (sections 3..5,    |
+                             bypass shunt)   VSSRF
+
+ATTk inserts the k-th section counted from RFIN, and the pins form a
+thermometer code, so state n has ATT1 to ATTn high and each state adds about
+6 dB of attenuation. In state 0 a series-shunt-series bypass, switched by the
+driver of section 1, carries the signal around all five sections, because five
+series switches in a row lost 2.94 dB at tt in the first build (design review
+table, section 3, finding D1, on the schematic). The states are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - State
+     - Pins high
+     - Signal path
+   * - 0
+     - none
+     - bypass
+   * - 1 to 4
+     - ATT1 to ATTn
+     - sections 1 to n inserted, the others passed by their series switches
+   * - 5
+     - ATT1 to ATT5
+     - all five sections inserted
+
+Only thermometer codes are defined. With EN high the bias runs, and with EN low
+every bias current is off while the attenuator still follows its pins.
+
+2 Pins
+======
+
+The top cell ``eskarn`` has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - RFIN
+     - in
+     - 50 ohm antenna port, tied to VSSA for DC inside the IP
+   * - RFOUT
+     - out
+     - 50 ohm output to the mixer, AC coupled, referred to VSS
+   * - ATT1..ATT5
+     - in
+     - attenuator control, thermometer code; ATTk high inserts section k
+   * - EN
+     - in
+     - high enables the bias; low powers every current down
+   * - VDD
+     - supply
+     - 1.8 V supply
+   * - VSS
+     - supply
+     - ground of the bias, drivers, LNA and buffer, return of the mixer that
+       RFOUT drives, and the only substrate tap
+   * - VSSA
+     - supply
+     - return of the shunt arms of sections 1 and 2, placed beside RFIN
+   * - VSSB
+     - supply
+     - return of the shunt arms of sections 3 to 5 and of the bypass's middle
+       shunt, placed beside the attenuator's output
+   * - VSSRF
+     - supply
+     - package ground at the far end of Ls, reached by the LNA source's own
+       down-bonds
+
+3 Package and ground pins
+=========================
+
+Each ground pin must have its own bonds to the package ground, and VSSRF must
+never be joined to VSS on the chip. RFIN is referred to the board ground and
+RFOUT to VSS, since the mixer is on the same die. Every testbench uses the
+bond inductances below, and the last column gives the range over which every
+row checked by the ground sweep (section 7) was met at tt and ff_cold, with
+the other bonds at their bench values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 24 30
+
+   * - Pin
+     - Bonds
+     - In the testbenches
+     - Range met in the sweep
+   * - VDD
+     - one bond to the supply
+     - 1 nH and 0.5 ohm
+     - not swept
+   * - VSS
+     - three or more down-bonds
+     - 0.1 nH
+     - 0.1 to 0.2 nH
+   * - VSSA
+     - one or two down-bonds
+     - 0.3 nH
+     - 0 to 0.5 nH
+   * - VSSB
+     - one or two down-bonds
+     - 0.3 nH
+     - 0.2 to 0.4 nH
+   * - VSSRF
+     - about four parallel down-bonds of 0.6 nH each, with their mutual
+       inductance
+     - 0.15 nH (Ls)
+     - not swept, since Ls sets the input match
+
+The supply decoupling is part of the top cell: four 30 um MIM units hold VDD
+directly, and sixty more sit behind 2.4 ohm to damp the resonance of the supply
+bond.
+
+4 Ratings and operating conditions
+==================================
+
+4.1 Recommended operating conditions
+------------------------------------
+
+The figures of this datasheet hold within the conditions below, which span
+the four corners of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Parameter
+     - Range
+     - Unit
+   * - Supply VDD to VSS
+     - 1.62 to 1.98, typically 1.8
+     - V
+   * - Temperature
+     - -40 to 85, typically 27
+     - C
+   * - ATT1..ATT5 and EN, high level
+     - VDD
+     - V
+   * - ATT1..ATT5 and EN, low level
+     - VSS
+     - V
+   * - RF input power at RFIN
+     - below the 1 dB compression point of the state in use (sections 5 and 6)
+     - dBm
+
+The testbenches drive the control pins and EN to VDD or VSS through 100 ohm,
+with 1 ns edges where they switch. Input thresholds and leakage of these pins
+have not been characterised.
+
+4.2 Absolute maximum ratings
+----------------------------
+
+No absolute maximum rating has been characterised for Eskarn. The kit's
+documentation states, for its 1.8 V transistors, only the range in which the
+SPICE models are valid: drain-source and gate-source voltages from 0 to 1.95 V
+in magnitude, and body-source voltages from +0.3 to -1.95 V for the nMOS and
+from -0.1 to +1.95 V for the pMOS (SkyWater SKY130 PDK documentation, section
+Device Details, subsections 1.8V NMOS FET and 1.8V PMOS FET). For the MIM
+capacitors it gives 0 to 5.0 V across the plates (subsection MiM Capacitor).
+These ranges bound the models and are not stress ratings, and limits for the
+poly resistors were not taken from the documentation. Note that the
+specification's highest supply of 1.98 V, used at ff_cold, lies 30 mV beyond
+the transistors' range.
+
+The project's own runs add the limits below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - What is known
+   * - Supply VDD
+     - simulated up to 1.98 V only; no overstress has been characterised
+   * - RF input power at RFIN
+     - not characterised; in state 5 RFIN swings within -0.91 to +1.10 V at
+       +10 dBm and reaches +1.77 to +2.25 V at +16 dBm, beyond the models'
+       1.95 V at three corners (section 6); state 0 was run up to -4 dBm
+       only, and states 1 to 4 not at all
+   * - Control pins and EN
+     - simulated between VSS and VDD only
+   * - ESD
+     - not characterised; the IP contains no ESD device, so the pads' own
+       protection must cover every pin
+   * - Temperature
+     - simulated from -40 to 85 C only; storage and junction limits are not
+       characterised
+
+5 Electrical characteristics
+============================
+
+Every figure comes from the whole chain between a 50 ohm source at RFIN and a
+50 ohm load at RFOUT, with the package of section 3, EN high and, unless a row
+says otherwise, state 0. The corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 38
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+
+The mismatch row runs the steps testbench over 20 fixed seeds at tt.
+
+.. electrical-characteristics: begin
+
+The table below is generated by scripts/datasheet_tables.py from the signoff run signoff/eskarn.toml at commit 389879c, 2026-12-24.
+Each corner's cell holds the worst value over its states and mismatch samples, in
+the sense of the limit, and a blank cell is a corner that the row does not cover.
+Extracted core means atten, lna_core and bias simulated from their extracted
+layouts with the lumped inductors attached, and buffer and sw_driver from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+     - Source
+     - Status
+   * - S21 at 2.45 GHz, 0 dB state (``s21_db``)
+     - at least 10
+     - 16.39
+     - 14.89
+     - 15.02
+     - 18.29
+     - dB
+     - extracted core
+     - met
+   * - Noise figure at 2.45 GHz from .noise, 0 dB state (``nf_db``)
+     - 0 to 6
+     - 3.211
+     - 4.525
+     - 3.085
+     - 1.912
+     - dB
+     - extracted core
+     - met
+   * - Worst S11 over 2.4 to 2.5 GHz, each of the six states (``s11_db``)
+     - at most -10
+     - -14.14
+     - -12.29
+     - -14.3
+     - -13
+     - dB
+     - extracted core
+     - met
+   * - Least Rollett K over 0.5 to 10 GHz, each of the six states (``rollett_k``)
+     - at least 1
+     - 33.77
+     - 37.16
+     - 40.14
+     - 12.6
+     -
+     - extracted core
+     - met
+   * - Each of the five gain steps at 2.45 GHz (``atten_step_db``)
+     - 5 to 7
+     - 6.267
+     - 6.405
+     - 6.393
+     - 5.357
+     - dB
+     - extracted core
+     - met
+   * - Gain of state 0 less gain of state 5 at 2.45 GHz (``atten_total_db``)
+     - at least 28
+     - 30.59
+     - 30.13
+     - 30.93
+     - 31.18
+     - dB
+     - extracted core
+     - met
+   * - Least of the five gain steps, positive when gain falls monotonically (``atten_monotonic``)
+     - at least 0
+     - 5.893
+     - 5.73
+     - 5.905
+     - 5.357
+     - dB
+     - extracted core
+     - met
+   * - Least gain step over a fixed-seed mismatch run (``atten_monotonic_mismatch``)
+     - at least 0
+     - 5.752
+     -
+     -
+     -
+     - dB
+     - extracted core
+     - met
+   * - Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state (``p1db_dbm``)
+     - at least -24
+     - -17.4
+     - -17.13
+     - -19.35
+     - -19.22
+     - dBm
+     - extracted core
+     - met
+   * - Supply power, enabled, 0 dB state (``power_mw``)
+     - 0 to 30
+     - 22.85
+     -
+     -
+     -
+     - mW
+     - extracted core
+     - met
+   * - Supply current error 2 us after a 10 us supply ramp, against its final value (``bias_settle_pct``)
+     - 0 to 5
+     - 2.987e-05
+     - 0.0002885
+     - 0
+     - 0
+     - %
+     - extracted core
+     - met
+   * - Tone gain of the whole chain in a transient, 0 dB state, typical corner (``function_gain_tt_db``)
+     - at least 10
+     - 16.38
+     -
+     -
+     -
+     - dB
+     - extracted core
+     - met
+   * - Tone gain of the whole chain in a transient, 0 dB state (``function_gain_db``)
+     - at least 10
+     - 16.38
+     - 14.88
+     - 15.01
+     - 18.28
+     - dB
+     - extracted core
+     - met
+   * - Model against transistors, magnitude of the S21 difference at 2.45 GHz, each state (``model_s21_error_db``)
+     - 0 to 0.5
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - dB
+     - model
+     - not measured
+   * - Noise figure at 2.45 GHz, 0 dB state, typical corner (``nf_typ_db``)
+     - at most 4.5
+     - 3.211
+     -
+     -
+     -
+     - dB
+     - extracted core
+     - met (stretch)
+   * - Input third-order intercept of the model, two tones near 2.45 GHz (``iip3_dbm``)
+     - at least -10
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - dBm
+     - model
+     - not measured (stretch)
+
+.. electrical-characteristics: end
+
+The block above is filled from the signoff run of the chain named in its first
+sentence, and it will be generated again from the release run.
+
+6 Strong-input limit
+====================
+
+The attenuator protects the LNA from strong inputs, and its own limit is the
+chain's input 1 dB compression point in state 5. The strong_input testbench
+steps a 2.45 GHz tone by 1 dB every 10 ns from -6 to +16 dBm available at
+RFIN, and the compression point is found as for the chain's row in state 0
+(``make strong-input``, note Strong input at commit 4a16c85, 2026-12-24, with
+atten, lna_core and bias from their extracted layouts). The compress testbench
+of that row can't reach these levels, since its deck uses the tone's levels
+outside braces and ``signoff sim --at`` can't set them, so strong_input.sp
+carries the raised range. The figures at each corner are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 24 24
+
+   * - Corner
+     - Input P1dB at RFIN (dBm)
+     - Gain at low level (dB)
+     - RFIN at +10 dBm (V)
+     - RFIN at +16 dBm (V)
+   * - tt
+     - 10.2
+     - -14.2
+     - -0.83 to +1.00
+     - -0.95 to +2.01
+   * - ss_hot
+     - 8.47
+     - -15.2
+     - -0.78 to +1.10
+     - -0.90 to +2.25
+   * - ss_cold
+     - 10.2
+     - -15.9
+     - -0.91 to +1.03
+     - -1.03 to +2.11
+   * - ff_cold
+     - 11.3
+     - -12.9
+     - -0.85 to +0.89
+     - -1.01 to +1.77
+
+The strong-input limit is therefore +8.47 dBm at RFIN, set at ss_hot. The
+negative half of RFIN's swing is held near -0.8 to -1.0 V while the positive
+half keeps rising, which the design review ascribes to the n+ junctions of the
+switches on the line. Finding R10 of the design review table (section 1) put the
+junctions' clamp near +4 dBm, and in this run the 1 dB point lies 4.5 to
+7.3 dB higher. Between +10 and +16 dBm the positive peak passes the 1.95 V up to
+which the kit's models are valid (section 4.2), so the figures at the top of
+the sweep are extrapolations of the models. States 1 to 4 were not run at
+these levels.
+
+7 Ground-inductance sweep
+=========================
+
+The sparam and steps testbenches were run with each ground bond swept alone
+from 0 to 0.5 nH in steps of 0.1 nH, at tt and ff_cold, with atten, lna_core
+and bias from their extracted layouts (``make grounds``, recorded in the note
+Ground inductance sweep at commit 4cd1cbe, 2026-12-24). The table below gives,
+for each bond, the values at which a row first missed its limit. The slow
+corners were not swept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 35 35
+
+   * - Bond
+     - Every row met
+     - First miss below that range
+     - First miss above that range
+   * - VSS
+     - 0.1 to 0.2 nH
+     - 0 nH: S11 of -9.41 dB at ff_cold
+     - 0.3 nH: least K of -2.49 at ff_cold
+   * - VSSA
+     - 0 to 0.5 nH
+     - none
+     - none up to 0.5 nH
+   * - VSSB
+     - 0.2 to 0.4 nH
+     - 0.1 nH: a step of 7.22 dB at ff_cold
+     - 0.5 nH: a step of 4.41 dB at ff_cold
+
+The largest VSS inductance at which K stays above 1 in every state at both tt
+and ff_cold is 0.2 nH, where the least K is 1.34 at ff_cold. At tt alone K
+stays above 1 up to 0.4 nH (1.84), but the total attenuation falls to 27.8 dB
+there, below the specification's 28 dB. VSSB has a lower bound as well as an
+upper one, because below 0.2 nH a step grows beyond 7 dB at ff_cold.
+
+8 Crossings of the ranges
+=========================
+
+Each block's shortest testbench was run once at the crossings of the
+specification's ranges (``make crossings``, recorded in the note Crossings of
+the ranges at commit 4cd1cbe, 2026-12-24). ss_cold_low_rc is ss at 1.62 V and
+-40 C with low resistors and capacitors, and ff_hot_high_rc is ff at 1.62 V
+and 85 C with high ones. Note that this run simulated bias from its extracted
+layout but atten and lna_core from their schematics, because
+signoff/crossings.toml names bias as its only drawn cell. The worst figures
+are given below, and each meets the specification's limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+     - Limit
+     - Unit
+   * - Each gain step
+     - 5.48
+     - 6.9
+     - 5 to 7
+     - dB
+   * - Total attenuation
+     - 28.3
+     - 29.9
+     - at least 28
+     - dB
+   * - Noise figure, state 0
+     - 2.97
+     - 3.95
+     - at most 6
+     - dB
+   * - Input P1dB, state 0
+     - -17
+     - -16.9
+     - at least -24
+     - dBm
+   * - Start-up settling error
+     - 0
+     - 0.000165
+     - at most 5
+     - %
+
+9 Power-down current
+====================
+
+The powerdown testbench ramps VDD to the corner's supply in 1 us with EN low
+and averages the supply current in a transient over 0.4 to 0.5 s and over 0.9
+to 1 s. The current is taken this late because the gates of M1 and its replica
+drift up on leakage for tens of ms after the ramp. EN then rises, and the
+enabled current is averaged 0.1 to 0.2 ms later. The figures below are from
+``make powerdown`` (note Power-down current, at commit 25e3af7, 2026-12-24), in
+state 0 with atten, lna_core and bias from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Supply current, EN low (nA)
+     - Supply current, EN high (mA)
+   * - tt
+     - 14.1
+     - 12.7
+   * - ss_hot
+     - 19.2
+     - 11.1
+   * - ss_cold
+     - 4.43
+     - 7.91
+   * - ff_cold
+     - 17.2
+     - 15.4
+
+The two averages with EN low agree to three digits at every corner, so the
+current has settled. The enabled current at tt matches the 22.85 mW of the
+power row at 1.8 V, and at every corner the reference starts when EN rises
+after the supply.
+No row of the specification covers the power-down current.
+
+10 Start-up
+===========
+
+The startup testbench ramps VDD and EN together over 10 us and compares three
+currents at 12 us against their values at 40 us: the supply current, M1's
+current through VSSRF and the follower's drain current. It prints the worst of
+the three errors, and it prints no figure when the final supply current is
+below half of its 13.3 mA budget, so a reference that never starts fails. In
+the run of section 5 (extracted core) the largest error over the four corners
+is 0.00029 % at ss_hot, against the specification's limit of 5 %. Raising EN
+after the supply is up also starts the reference, as section 9 shows.
+
+11 Typical curves
+=================
+
+The curves below are drawn from testbench data of the chain. The layout
+pictures are drawn from the GDS of each drawn cell by ``make layout-png``.
+
+.. figure:: plots/s_params.png
+   :width: 90%
+
+   S-parameters of the chain in its six states (extracted core).
+
+.. figure:: plots/stability.png
+   :width: 90%
+
+   Rollett K from 0.5 to 10 GHz in the six states (extracted core).
+
+.. figure:: plots/noise.png
+   :width: 90%
+
+   Noise figure of the chain in state 0 (extracted core).
+
+.. figure:: plots/steps.png
+   :width: 90%
+
+   Gain of each state and the five gain steps at 2.45 GHz (extracted core).
+
+.. figure:: plots/compression.png
+   :width: 90%
+
+   Gain against input power from the stepped single tone (extracted core).
+
+.. figure:: layout_atten.png
+   :width: 90%
+
+   Layout of atten: the bypass above the five sections.
+
+.. figure:: layout_lna_core.png
+   :width: 90%
+
+   Layout of lna_core.
+
+.. figure:: layout_bias.png
+   :width: 90%
+
+   Layout of bias.
+
+12 Behavioural model
+====================
+
+The behavioural model of the chain (Verilog-A, compiled by OpenVAF) is not
+built yet, so no figure of this datasheet comes from it. This section will give
+its parameters, the block simulations that they come from and its agreement
+with the transistors on S21 in each state.
+
+13 Sign-off
+===========
+
+The verdict of each configuration in its last recorded run is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Configuration
+     - Run
+     - Verdict
+   * - signoff/eskarn.toml
+     - at commit 389879c, 2026-12-24
+     - SIGNOFF OPEN: every row with a figure is met and both planted faults
+       are caught; model_s21_error_db stands in signoff/pending because the
+       model is not built, and the stretch row iip3_dbm has no figure for the
+       same reason
+   * - signoff/atten.toml
+     - at commit 00ddf80, 2026-12-24
+     - SIGNOFF PASS, with zero DRC errors and an LVS match
+   * - signoff/lna_core.toml
+     - at commit 00ddf80, 2026-12-24
+     - SIGNOFF PASS, with zero DRC errors and an LVS match
+   * - signoff/bias.toml
+     - at commit 00ddf80, 2026-12-24
+     - SIGNOFF PASS, with zero DRC errors and an LVS match
+   * - signoff/crossings.toml
+     - no recorded run
+     - not recorded
+
+Release verdict: not yet given.

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet_tables.py: electrical characteristics from a signoff run
+# ==============================================================================
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+BEGIN = ".. electrical-characteristics: begin"
+END = ".. electrical-characteristics: end"
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"datasheet_tables: {path} is missing")
+    text = tomllib.loads(path.read_text())
+    corners = [corner["name"] for corner in text.get("corner", [])]
+    typical = [corner["name"] for corner in text.get("corner", []) if corner.get("process", corner["name"]) == "tt"]
+    rows = text.get("spec", [])
+    if not corners or not rows:
+        raise SystemExit(f"datasheet_tables: {path} holds no corners or no rows")
+    unbounded = [row["name"] for row in rows if row.get("min") is None and row.get("max") is None]
+    if unbounded:
+        raise SystemExit(f"datasheet_tables: rows without a limit: {', '.join(unbounded)}")
+
+    # mismatch samples run at the typical corner unless the row names its own
+    for row in rows:
+        row.setdefault("corners", typical if row.get("samples") else corners)
+    return corners, rows
+
+
+def read_values(path, corners, names):
+    """Values of each row at each corner, from a signoff spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"datasheet_tables: {path} is missing, so the run did not finish")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != COLUMNS:
+            raise SystemExit(f"datasheet_tables: {path} is not a values.csv of signoff (header {header})")
+        for number, record in enumerate(reader, start=2):
+            if len(record) != len(COLUMNS):
+                raise SystemExit(f"datasheet_tables: {path} line {number} has {len(record)} fields")
+            name, where, text = record[0], record[1], record[2]
+            try:
+                value = float(text)
+            except ValueError:
+                raise SystemExit(f"datasheet_tables: {path} line {number}: value {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise SystemExit(f"datasheet_tables: {path} line {number}: value {text!r} is not finite")
+            corner = where.split()[0] if where.split() else ""
+            if corner not in corners:
+                raise SystemExit(f"datasheet_tables: {path} line {number}: no corner {corner!r} in the limits")
+            if name not in names:
+                raise SystemExit(f"datasheet_tables: {path} line {number}: no row {name!r} in the limits")
+            values.setdefault(name, {}).setdefault(corner, []).append(value)
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Worst values and limits
+# ------------------------------------------------------------------------------
+
+def margin(value, low, high):
+    margins = []
+    if low is not None:
+        margins.append(value - low)
+    if high is not None:
+        margins.append(high - value)
+    return min(margins)
+
+
+def worst(values, low, high):
+    """The value nearest to failing: the least for a lower limit, the greatest for an upper one."""
+    if low is None and high is None:
+        raise ValueError("a row without a limit has no worst value")
+    return min(values, key=lambda value: margin(value, low, high))
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{number(low)} to {number(high)}"
+    if low is not None:
+        return f"at least {number(low)}"
+    return f"at most {number(high)}"
+
+
+def number(value):
+    text = f"{value:.4g}"
+    return "0" if text == "-0" else text
+
+
+def source(row):
+    return "model" if row["figure"].startswith("model.") else "extracted core"
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def cells(row, corners, values):
+    """Corner cells and the status of one row."""
+    low, high = row.get("min"), row.get("max")
+    covered = row["corners"]
+    found = values.get(row["name"], {})
+    texts, missed, absent = [], False, False
+    for corner in corners:
+        if corner in found:
+            value = worst(found[corner], low, high)
+            if margin(value, low, high) < 0:
+                texts.append(f"{number(value)} (miss)")
+                missed = True
+            else:
+                texts.append(number(value))
+        elif corner in covered:
+            texts.append("not measured")
+            absent = True
+        else:
+            texts.append("")
+    if not found:
+        status = "not measured"
+    elif missed:
+        status = "missed"
+    elif absent:
+        status = "not measured at every corner"
+    else:
+        status = "met"
+    if row.get("stretch"):
+        status += " (stretch)"
+    return texts, status
+
+
+def block(label, corners, rows, values):
+    lines = [
+        f"The table below is generated by scripts/datasheet_tables.py from the {label}.",
+        "Each corner's cell holds the worst value over its states and mismatch samples, in",
+        "the sense of the limit, and a blank cell is a corner that the row does not cover.",
+        "Extracted core means atten, lna_core and bias simulated from their extracted",
+        "layouts with the lumped inductors attached, and buffer and sw_driver from their",
+        "schematics.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+    ]
+    header = ["Row", "Limit", *corners, "Unit", "Source", "Status"]
+    table = [header]
+    for row in rows:
+        texts, status = cells(row, corners, values)
+        label_text = f"{row.get('about', row['name'])} (``{row['name']}``)"
+        table.append([label_text, limit_text(row.get("min"), row.get("max")), *texts,
+                      row.get("unit", ""), source(row), status])
+    for entries in table:
+        for index, entry in enumerate(entries):
+            lead = "   * - " if index == 0 else "     - "
+            lines.append((lead + entry).rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def rewrite(sheet_path, text):
+    path = Path(sheet_path)
+    if not path.is_file():
+        raise SystemExit(f"datasheet_tables: {path} is missing")
+    sheet = path.read_text()
+    if sheet.count(BEGIN) != 1 or sheet.count(END) != 1 or sheet.index(BEGIN) > sheet.index(END):
+        raise SystemExit(f"datasheet_tables: {path} must hold each marker once, begin before end")
+    head, rest = sheet.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(f"{head}{BEGIN}\n\n{text}\n{END}{tail}")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="electrical characteristics of the datasheet from a signoff run")
+    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("--run", required=True,
+                        help='the run, as in "signoff run signoff/eskarn.toml at commit abc1234, 2026-12-24"')
+    parser.add_argument("--limits", default="signoff/eskarn.limits.toml")
+    parser.add_argument("--sheet", default="doc/datasheet.rst")
+    args = parser.parse_args(argv)
+
+    corners, rows = read_limits(args.limits)
+    values = read_values(args.values, corners, {row["name"] for row in rows})
+    rewrite(args.sheet, block(args.run, corners, rows, values))
+    print(f"datasheet_tables: {len(rows)} rows from {args.values} into {args.sheet}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
