@@ -91,8 +91,8 @@ or test of this project that covers it. No limit was eased for any of them.
      - The line's n+ junctions clamp negative swings near +4 dBm at RFIN.
      - moderate
      - The datasheet states the attenuator's input limit.
-     - not built yet: the state-5 compression target and the datasheet stand
-       on the pending list
+     - ``strong_input`` bench in state 5 at every corner (``make
+       strong-input``); datasheet, section 6
 
 2 Cases from the second review
 ==============================

@@ -6,7 +6,8 @@ single-ended cascode LNA with inductive source degeneration, and a source follow
 drives the 50 ohm mixer input. A constant-gm reference biases the LNA through a
 replica of its input device, so gm and the real part of the input impedance hold
 over temperature. Every block is transistors on the kit's devices. Lg, Ls and Ld
-are lumped inductors with a Q of 10, placed outside the core.
+are lumped inductors with a Q of 10, placed outside the core. The datasheet is
+doc/datasheet.rst.
 
 ```
            ATT1..ATT5                    EN
@@ -156,6 +157,9 @@ The targets below run outside CI, and each writes its record.
 | `make grounds` | sweeps VSS, VSSA and VSSB from 0 to 0.5 nH at tt and ff_cold into doc/notes/grounds.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges into doc/notes/crossings.md |
 | `make layout-png` | the pictures of the drawn cells under doc/ |
+| `make strong-input` | the chain's compression at RFIN in state 5, at the four corners, into doc/notes/strong-input.md |
+| `make powerdown` | the supply current with EN low and with EN high, at the four corners, into doc/notes/powerdown.md |
+| `make datasheet RUN=build/signoff/eskarn` | the electrical characteristics of doc/datasheet.rst from that run's spec/values.csv (RUN_LABEL names the run when it was made at another commit) |
 
 ## 5 Files
 
@@ -168,7 +172,7 @@ The project is laid out as follows.
 | spice/ | top cell, lumped inductors and estimated wire loads of the cells still on the schematic |
 | bench/ | ngspice benches and their shared fixture |
 | budget/ | budget code: pads, Friis cascade, S-parameters, matching load, tone figures |
-| scripts/ | the table writer of the sweep notes |
+| scripts/ | the table writers of the sweep notes and of the datasheet |
 | tests/ | known-answer tests, cases the project writes in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configurations (chain, crossings and one a drawn cell), locked limits and the pending list |
-| doc/ | design review table, notes on design failures and the layout pictures |
+| doc/ | datasheet, design review table, notes on design failures and sweeps, and the layout pictures |
