@@ -3,8 +3,8 @@ Eskarn strong input bench
 * strong_input.sp: compression at RFIN in the 30 dB state
 * ==============================================================================
 
-* The compress bench's stepped tone, raised so that it reaches the clamp of the
-* line's junctions near +4 dBm at RFIN. The levels are written in braces so that
+* The compress bench's stepped tone, raised to +16 dBm at RFIN so that it passes
+* the clamp of the line's junctions. The levels are written in braces so that
 * signoff sim --at can move them, which the compress bench's own source can't.
 
 .param state=5
