@@ -14,7 +14,8 @@ PYTHON    ?= python3
 PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps netlists layout model layout-png sim test unit signoff pending target grounds crossings touchstone plots model-records clean
+.PHONY: all deps netlists layout model layout-png sim test unit signoff pending target grounds crossings \
+        touchstone plots model-records strong-input powerdown datasheet clean
 
 all: netlists layout model
 
@@ -202,6 +203,66 @@ model-records: deps netlists layout model
 	  --out build/model/sim > build/model/sim.log 2>&1 \
 	  || echo "model-records: signoff sim exited non-zero, see build/model/sim.log"
 	$(PYTHON) scripts/model_records.py build/model/sim doc/plots $(MODEL_NOTE)
+
+# ------------------------------------------------------------------------------
+# Strong input and power-down current
+# ------------------------------------------------------------------------------
+# Benches that no row uses leave values.csv empty, so the notes are read from
+# the figures that signoff sim prints. The compress bench's tone can't be moved
+# by --at, because its deck uses the levels outside braces, so strong_input.sp
+# carries the raised range.
+
+STRONG_NOTE   := doc/notes/strong-input.md
+POWER_NOTE    := doc/notes/powerdown.md
+
+strong-input: deps netlists layout
+	@mkdir -p build
+	@signoff sim signoff/eskarn.toml strong_input --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --at state=5 --out build/strong-input > build/strong-input.log || true
+	@{ echo "# Strong input"; echo; \
+	  echo "Written by \`make strong-input\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the strong_input bench in state 5 at the four"; \
+	  echo "corners, with atten, lna_core and bias from their extraction. The bench is the compress"; \
+	  echo "bench's stepped tone, 1 dB every 10 ns from -6 to +16 dBm available at RFIN. p1db_dbm is"; \
+	  echo "the available input power at which the gain first falls 1 dB below gain_db, the mean of"; \
+	  echo "the two lowest steps. The rfin columns are the extremes of RFIN's voltage over the"; \
+	  echo "steps at +10 and +16 dBm. No row of the specification covers these figures, so only"; \
+	  echo "runs without a figure are marked."; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/strong-input.log --printed strong_input \
+	    --rows p1db_dbm,gain_db,rfin_high_10dbm_v,rfin_low_10dbm_v,rfin_high_16dbm_v,rfin_low_16dbm_v \
+	    || exit 1; \
+	} > $(STRONG_NOTE).new && mv $(STRONG_NOTE).new $(STRONG_NOTE)
+	@cat $(STRONG_NOTE)
+
+powerdown: deps netlists layout
+	@mkdir -p build
+	@signoff sim signoff/eskarn.toml powerdown --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/powerdown > build/powerdown.log || true
+	@{ echo "# Power-down current"; echo; \
+	  echo "Written by \`make powerdown\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the powerdown bench in state 0 at the four"; \
+	  echo "corners, with atten, lna_core and bias from their extraction. The supply ramps to the"; \
+	  echo "corner's VDD in 1 us with EN low, and the supply current is averaged in a transient"; \
+	  echo "over 0.4 to 0.5 s (disabled_early_na) and 0.9 to 1 s (disabled_na). EN then rises,"; \
+	  echo "and enabled_ma is the average 0.1 to 0.2 ms later. No row of the specification covers"; \
+	  echo "these figures, so only runs without a figure are marked."; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/powerdown.log --printed powerdown \
+	    --rows disabled_na,disabled_early_na,enabled_ma || exit 1; \
+	} > $(POWER_NOTE).new && mv $(POWER_NOTE).new $(POWER_NOTE)
+	@cat $(POWER_NOTE)
+
+# ------------------------------------------------------------------------------
+# Datasheet tables
+# ------------------------------------------------------------------------------
+# The label takes the checked-out commit and the date of the run's values, so a
+# run made at another commit must be named by RUN_LABEL.
+
+RUN       ?= build/signoff/eskarn
+RUN_LABEL ?= signoff run signoff/eskarn.toml at commit $(shell git describe --always --dirty), \
+             $(shell date -u -r $(RUN)/spec/values.csv +%Y-%m-%d 2>/dev/null)
+
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py $(RUN)/spec/values.csv --run "$(strip $(RUN_LABEL))"
 
 # ------------------------------------------------------------------------------
 # Tests

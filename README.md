@@ -6,7 +6,8 @@ single-ended cascode LNA with inductive source degeneration, and a source follow
 drives the 50 ohm mixer input. A constant-gm reference biases the LNA through a
 replica of its input device, so gm and the real part of the input impedance hold
 over temperature. Every block is transistors on the kit's devices. Lg, Ls and Ld
-are lumped inductors with a Q of 10, placed outside the core.
+are lumped inductors with a Q of 10, placed outside the core. The datasheet is
+doc/datasheet.rst.
 
 ```
            ATT1..ATT5                    EN
@@ -160,6 +161,9 @@ The targets below run outside CI, and each writes its record.
 | `make touchstone` | the whole chain's S-parameters at every corner and state into build/touchstone/eskarn_CORNER_stateK.s2p |
 | `make plots` | the datasheet curves and their figures into doc/plots/ |
 | `make model-records` | the model bench at every corner, then the model's full compression curve and a two-tone sweep into doc/plots/ and doc/notes/model-records.md |
+| `make strong-input` | the chain's compression at RFIN in state 5, at the four corners, into doc/notes/strong-input.md |
+| `make powerdown` | the supply current with EN low and with EN high, at the four corners, into doc/notes/powerdown.md |
+| `make datasheet RUN=build/signoff/eskarn` | the electrical characteristics of doc/datasheet.rst from that run's spec/values.csv (RUN_LABEL names the run when it was made at another commit) |
 
 ## 5 Files
 
@@ -173,7 +177,7 @@ The project is laid out as follows.
 | bench/ | ngspice benches and their shared fixture; bench/model/ holds the model bench's decks |
 | model/ | Verilog-A model, its extraction from the block runs, the model bench and the model's subcircuit |
 | budget/ | budget code: pads, Friis cascade, S-parameters, Touchstone files, matching load, tone figures |
-| scripts/ | the table writer of the sweep notes, the datasheet plot script and the model records script |
+| scripts/ | the table writers of the sweep notes and of the datasheet, the datasheet plot script and the model records script |
 | tests/ | known-answer tests, cases the project writes in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configurations (chain, crossings and one a drawn cell), locked limits and the pending list |
-| doc/ | design review table, notes on design failures, the layout pictures and the datasheet plots |
+| doc/ | datasheet, design review table, notes on design failures and sweeps, the layout pictures and the datasheet plots |
