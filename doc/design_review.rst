@@ -86,9 +86,11 @@ or test of this project that covers it. No limit was eased for any of them.
      - A follower sized for 50 ohm by its own 1/gm loses 8.2 dB and runs out
        of current near -2 dBm out.
      - moderate
-     - The follower carries 6 mA, and a series resistor sets the output
-       resistance.
-     - ``compress`` bench, row ``p1db_dbm`` at tt and ss_cold
+     - The follower carries 7.5 mA (6 mA until the model's IIP3 missed its
+       stretch limit at ff_cold, doc/notes/buffer-current.md), and a series
+       resistor sets the output resistance.
+     - ``compress`` bench, row ``p1db_dbm`` at tt and ss_cold; ``model``
+       bench, stretch row ``iip3_dbm``
    * - R10
      - The line's n+ junctions clamp negative swings near +4 dBm at RFIN.
      - moderate

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=SOURCE}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {follower, 6 mA} 40 40 0 0 0.2 0.2 {}
+T {follower, 7.5 mA} 40 40 0 0 0.2 0.2 {}
 T {Body on VSS keeps the follower out of an isolated p-well} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 300 0 0 {name=M2 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 270 0 0 {name=l5 lab=IBIAS}
@@ -23,12 +23,12 @@ C {devices/lab_pin.sym} -420 300 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} -380 330 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -380 300 0 0 {name=l8 lab=VSS}
 T {mirror diode, 150 uA} -360 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 W=320 L=0.5 nf=80 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 W=400 L=0.5 nf=80 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=SOURCE}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=IBIAS}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=VSS}
-T {sink, 40 x diode} 40 340 0 0 0.2 0.2 {}
+T {sink, 50 x diode, for the IIP3 at ff_cold} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=R1 W=5 L=3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l13 lab=SOURCE}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l14 lab=SERIES}
