@@ -18,5 +18,6 @@ These runs, and the first `make crossings`, simulated atten and lna_core from
 their schematics, because signoff/crossings.toml then named bias as its only
 drawn cell, although this note and the crossings note said that the core was
 extracted. With all three drawn cells from their extraction, and the follower
-at 7.5 mA, `make crossings` gives a total of at least 29.4 dB and steps from
-5.75 to 6.41 dB at the two crossings (doc/notes/crossings.md).
+at 7.5 mA, `make crossings` gives a total of at least 29.4 dB, and its worst
+steps are 5.75 dB at ss_cold_low_rc and 6.41 dB at ff_hot_high_rc
+(doc/notes/crossings.md).
