@@ -1,6 +1,6 @@
 # Power-down current
 
-Written by `make powerdown` through scripts/sweep_note.py, at commit 25e3af7
+Written by `make powerdown` through scripts/sweep_note.py, at commit 7cdc96f-dirty
 on 2026-12-24, from `signoff sim` of the powerdown bench in state 0 at the four
 corners, with atten, lna_core and bias from their extraction. The supply ramps to the
 corner's VDD in 1 us with EN low, and the supply current is averaged in a transient
@@ -10,10 +10,10 @@ these figures, so only runs without a figure are marked.
 
 | Run | disabled_na | disabled_early_na | enabled_ma |
 |---|---|---|---|
-| tt | 14.1 | 14.1 | 12.7 |
-| ss_hot | 19.2 | 19.2 | 11.1 |
-| ss_cold | 4.43 | 4.43 | 7.91 |
-| ff_cold | 17.2 | 17.2 | 15.4 |
+| tt | 14.5 | 14.5 | 14.2 |
+| ss_hot | 19.7 | 19.7 | 12.5 |
+| ss_cold | 4.76 | 4.76 | 9.02 |
+| ff_cold | 17.7 | 17.7 | 17.2 |
 
 Cells outside the specification's limits or without a figure: 0.
 
