@@ -262,7 +262,7 @@ RUN_LABEL ?= signoff run signoff/eskarn.toml at commit $(shell git describe --al
              $(shell date -u -r $(RUN)/spec/values.csv +%Y-%m-%d 2>/dev/null)
 
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py $(RUN)/spec/values.csv --run "$(strip $(RUN_LABEL))"
+	$(PYTHON) scripts/datasheet_tables.py $(RUN)/spec/values.csv --model $(RUN)/spec/model --run "$(strip $(RUN_LABEL))"
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -140,3 +140,42 @@ def test_datasheet_holds_the_markers_and_the_locked_limits_read():
     assert text.count(datasheet_tables.BEGIN) == 1 and text.count(datasheet_tables.END) == 1
     corners, rows = datasheet_tables.read_limits(ROOT / "signoff" / "eskarn.limits.toml")
     assert corners == ["tt", "ss_hot", "ss_cold", "ff_cold"] and len(rows) == 16
+
+
+# ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+def model_log(folder, errors, iip3=-8.5):
+    folder.mkdir(parents=True)
+    lines = [f"s21_error_db = {error}" for error in errors]
+    lines += [f"iip3_dbm = {iip3}", "state0_model_s21_db = 16.4", "state0_chain_s21_db = 16.38",
+              "model_nf_db = 3.25", "model_p1db_dbm = -15.9"]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_model_block_picks_the_worst_state(tmp_path):
+    errors = [0.01, 0.002, 0.3, 0.004, 0.005, 0.006]
+    model_log(tmp_path / "tt", errors)
+    model_log(tmp_path / "ss", list(reversed(errors)))
+    values = {"nf_db": {"tt": [3.2], "ss": [4.5]}, "p1db_dbm": {"tt": [-15.8], "ss": [-16.1]}}
+    text = datasheet_tables.model_block(LABEL, ["tt", "ss"], tmp_path, values)
+    assert "0.3 (state 2)" in text and "0.3 (state 3)" in text
+    assert "3.2 / 3.25" in text and "-16.1 / -15.9" in text
+
+
+def test_model_block_needs_six_states(tmp_path):
+    model_log(tmp_path / "tt", [0.01] * 5)
+    values = {"nf_db": {"tt": [3.2]}, "p1db_dbm": {"tt": [-15.8]}}
+    with pytest.raises(SystemExit):
+        datasheet_tables.model_block(LABEL, ["tt"], tmp_path, values)
+
+
+def test_missing_or_garbled_model_log_fails(tmp_path):
+    values = {"nf_db": {"tt": [3.2]}, "p1db_dbm": {"tt": [-15.8]}}
+    with pytest.raises(SystemExit):
+        datasheet_tables.model_block(LABEL, ["tt"], tmp_path, values)
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("s21_error_db = nonsense\n")
+    with pytest.raises(SystemExit):
+        datasheet_tables.model_block(LABEL, ["tt"], tmp_path, values)
