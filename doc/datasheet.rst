@@ -438,10 +438,8 @@ chain's input 1 dB compression point in state 5. The strong_input testbench
 steps a 2.45 GHz tone by 1 dB every 10 ns from -6 to +16 dBm available at
 RFIN, and the compression point is found as for the chain's row in state 0
 (``make strong-input``, note Strong input at commit 4a16c85, 2026-12-24, with
-atten, lna_core and bias from their extracted layouts). The compress testbench
-of that row can't reach these levels, since its deck uses the tone's levels
-outside braces and ``signoff sim --at`` can't set them, so strong_input.sp
-carries the raised range. The figures at each corner are given below.
+atten, lna_core and bias from their extracted layouts). The figures at each
+corner are given below.
 
 .. list-table::
    :header-rows: 1
@@ -524,13 +522,13 @@ upper one, because below 0.2 nH a step grows beyond 7 dB at ff_cold.
 =========================
 
 Each block's shortest testbench was run once at the crossings of the
-specification's ranges (``make crossings``, recorded in the note Crossings of
-the ranges at commit 4cd1cbe, 2026-12-24). ss_cold_low_rc is ss at 1.62 V and
--40 C with low resistors and capacitors, and ff_hot_high_rc is ff at 1.62 V
-and 85 C with high ones. Note that this run simulated bias from its extracted
-layout but atten and lna_core from their schematics, because
-signoff/crossings.toml names bias as its only drawn cell. The worst figures
-are given below, and each meets the specification's limit.
+specification's ranges, with atten, lna_core and bias from their extracted
+layouts (``make crossings``, recorded in the note Crossings of the ranges at
+commit 29b6853, 2026-12-24). ss_cold_low_rc is ss at 1.62 V and -40 C with low
+resistors and capacitors, and ff_hot_high_rc is ff at 1.62 V and 85 C with
+high ones. signoff/crossings.toml holds the same figures as rows, which CI
+runs. The worst figures are given below, and each meets the specification's
+limit.
 
 .. list-table::
    :header-rows: 1
@@ -541,29 +539,29 @@ are given below, and each meets the specification's limit.
      - ff_hot_high_rc
      - Limit
      - Unit
-   * - Each gain step
-     - 5.48
-     - 6.9
+   * - Worst gain step
+     - 5.75
+     - 6.41
      - 5 to 7
      - dB
    * - Total attenuation
-     - 28.3
-     - 29.9
+     - 29.4
+     - 30.6
      - at least 28
      - dB
    * - Noise figure, state 0
-     - 2.97
-     - 3.95
+     - 2.87
+     - 3.91
      - at most 6
      - dB
    * - Input P1dB, state 0
-     - -17
-     - -16.9
+     - -15.9
+     - -15.3
      - at least -24
      - dBm
    * - Start-up settling error
      - 0
-     - 0.000165
+     - 0.000355
      - at most 5
      - %
 
@@ -784,7 +782,56 @@ P1dB are the rows nf_db and p1db_dbm of the same run (extracted core).
 12.4 Records from the model
 ---------------------------
 
-MODEL_RECORDS
+The records below are too long for CI and come from the model alone, with each
+corner's cards from the model testbench (``make model-records``, recorded in
+the note Model records at commit 7cdc96f, 2026-12-24). The stepped tone runs
+from -40 to +10 dBm at RFIN in state 0, and the two-tone sweep from -40 to
+-10 dBm a tone. The intercept comes from lines of slope 1 and 3 through the
+levels from -40 to -25 dBm. The model's attenuator is linear, so the model
+leaves out the line's junctions, which set the strong-input limit of section 6
+in state 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Small-signal gain (dB)
+     - Input P1dB (dBm)
+     - Output at +10 dBm in (dBm)
+     - IIP3 (dBm)
+   * - tt
+     - 16.39
+     - -15.96
+     - 4.45
+     - -7.12
+   * - ss_hot
+     - 14.88
+     - -16.06
+     - 3.20
+     - -6.63
+   * - ss_cold
+     - 15.09
+     - -17.67
+     - 2.22
+     - -8.28
+   * - ff_cold
+     - 18.23
+     - -17.83
+     - 4.29
+     - -9.30
+
+.. figure:: plots/model_compression.png
+   :width: 90%
+
+   Gain and output power against input power in state 0, from the model
+   (``make model-records`` at commit 7cdc96f).
+
+.. figure:: plots/model_two_tone.png
+   :width: 90%
+
+   Tones and third-order products of the two-tone sweep in state 0, from the
+   model (``make model-records`` at commit 7cdc96f).
 
 13 Sign-off
 ===========
