@@ -437,8 +437,9 @@ The attenuator protects the LNA from strong inputs, and its own limit is the
 chain's input 1 dB compression point in state 5. The strong_input testbench
 steps a 2.45 GHz tone by 1 dB every 10 ns from -6 to +16 dBm available at
 RFIN, and the compression point is found as for the chain's row in state 0
-(``make strong-input``, note Strong input at commit 4a16c85, 2026-12-24, with
-atten, lna_core and bias from their extracted layouts). The figures at each
+(``make strong-input``, note Strong input at commit 7cdc96f, 2026-12-24, whose
+tree then differed only in generated notes and plots, with atten, lna_core and
+bias from their extracted layouts). The figures at each
 corner are given below.
 
 .. list-table::
@@ -451,32 +452,32 @@ corner are given below.
      - RFIN at +10 dBm (V)
      - RFIN at +16 dBm (V)
    * - tt
-     - 10.2
+     - 10.3
      - -14.2
      - -0.83 to +1.00
      - -0.95 to +2.01
    * - ss_hot
-     - 8.47
+     - 8.56
      - -15.2
      - -0.78 to +1.10
      - -0.90 to +2.25
    * - ss_cold
-     - 10.2
-     - -15.9
+     - 10.6
+     - -15.8
      - -0.91 to +1.03
      - -1.03 to +2.11
    * - ff_cold
-     - 11.3
-     - -12.9
+     - 11.8
+     - -13.0
      - -0.85 to +0.89
      - -1.01 to +1.77
 
-The strong-input limit is therefore +8.47 dBm at RFIN, set at ss_hot. The
+The strong-input limit is therefore +8.56 dBm at RFIN, set at ss_hot. The
 negative half of RFIN's swing is held near -0.8 to -1.0 V while the positive
 half keeps rising, which the design review ascribes to the n+ junctions of the
 switches on the line. Finding R10 of the design review table (section 1) put the
-junctions' clamp near +4 dBm, and in this run the 1 dB point lies 4.5 to
-7.3 dB higher. Between +10 and +16 dBm the positive peak passes the 1.95 V up to
+junctions' clamp near +4 dBm, and in this run the 1 dB point lies 4.6 to
+7.8 dB higher. Between +10 and +16 dBm the positive peak passes the 1.95 V up to
 which the kit's models are valid (section 4.2), so the figures at the top of
 the sweep are extrapolations of the models. States 1 to 4 were not run at
 these levels.
@@ -487,7 +488,8 @@ these levels.
 The sparam and steps testbenches were run with each ground bond swept alone
 from 0 to 0.5 nH in steps of 0.1 nH, at tt and ff_cold, with atten, lna_core
 and bias from their extracted layouts (``make grounds``, recorded in the note
-Ground inductance sweep at commit 4cd1cbe, 2026-12-24). The table below gives,
+Ground inductance sweep at commit 7cdc96f, 2026-12-24, whose tree then differed
+only in generated notes and plots). The table below gives,
 for each bond, the values at which a row first missed its limit. The slow
 corners were not swept.
 
@@ -501,8 +503,8 @@ corners were not swept.
      - First miss above that range
    * - VSS
      - 0.1 to 0.2 nH
-     - 0 nH: S11 of -9.41 dB at ff_cold
-     - 0.3 nH: least K of -2.49 at ff_cold
+     - 0 nH: S11 of -9.42 dB at ff_cold
+     - 0.3 nH: least K of -2.53 at ff_cold
    * - VSSA
      - 0 to 0.5 nH
      - none
@@ -513,8 +515,8 @@ corners were not swept.
      - 0.5 nH: a step of 4.41 dB at ff_cold
 
 The largest VSS inductance at which K stays above 1 in every state at both tt
-and ff_cold is 0.2 nH, where the least K is 1.34 at ff_cold. At tt alone K
-stays above 1 up to 0.4 nH (1.84), but the total attenuation falls to 27.8 dB
+and ff_cold is 0.2 nH, where the least K is 1.30 at ff_cold. At tt alone K
+stays above 1 up to 0.4 nH (1.79), but the total attenuation falls to 27.8 dB
 there, below the specification's 28 dB. VSSB has a lower bound as well as an
 upper one, because below 0.2 nH a step grows beyond 7 dB at ff_cold.
 
@@ -573,7 +575,8 @@ and averages the supply current in a transient over 0.4 to 0.5 s and over 0.9
 to 1 s. The current is taken this late because the gates of M1 and its replica
 drift up on leakage for tens of ms after the ramp. EN then rises, and the
 enabled current is averaged 0.1 to 0.2 ms later. The figures below are from
-``make powerdown`` (note Power-down current, at commit 25e3af7, 2026-12-24), in
+``make powerdown`` (note Power-down current, at commit 7cdc96f, 2026-12-24,
+whose tree then differed only in generated notes and plots), in
 state 0 with atten, lna_core and bias from their extracted layouts.
 
 .. list-table::
@@ -584,20 +587,20 @@ state 0 with atten, lna_core and bias from their extracted layouts.
      - Supply current, EN low (nA)
      - Supply current, EN high (mA)
    * - tt
-     - 14.1
-     - 12.7
+     - 14.5
+     - 14.2
    * - ss_hot
-     - 19.2
-     - 11.1
+     - 19.7
+     - 12.5
    * - ss_cold
-     - 4.43
-     - 7.91
+     - 4.76
+     - 9.02
    * - ff_cold
+     - 17.7
      - 17.2
-     - 15.4
 
 The two averages with EN low agree to three digits at every corner, so the
-current has settled. The enabled current at tt matches the 22.85 mW of the
+current has settled. The enabled current at tt matches the 25.63 mW of the
 power row at 1.8 V, and at every corner the reference starts when EN rises
 after the supply.
 No row of the specification covers the power-down current.
@@ -610,14 +613,16 @@ currents at 12 us against their values at 40 us: the supply current, M1's
 current through VSSRF and the follower's drain current. It prints the worst of
 the three errors, and it prints no figure when the final supply current is
 below half of its 13.3 mA budget, so a reference that never starts fails. In
-the run of section 5 (extracted core) the largest error over the four corners
-is 0.00029 % at ss_hot, against the specification's limit of 5 %. Raising EN
+the run of section 5 (extracted core) the error stays far below the
+specification's limit of 5 % at every corner (row ``bias_settle_pct``). Raising EN
 after the supply is up also starts the reference, as section 9 shows.
 
 11 Typical curves
 =================
 
-The curves below are drawn from testbench data of the chain. The layout
+The curves below are drawn by ``make plots`` from testbench runs of the chain
+at commit 7cdc96f, 2026-12-24, whose tree then differed only in generated notes
+and plots, and their figures are listed in doc/plots/figures.md. The layout
 pictures are drawn from the GDS of each drawn cell by ``make layout-png``.
 
 .. figure:: plots/s_params.png
