@@ -64,64 +64,36 @@ sixty behind 2.4 ohm, which damp the supply bond's resonance.
 
 ## 2 Results
 
-The table below is spec/table.md of the run `signoff run signoff/eskarn.toml`
-made by the CI job (`bash .ci/run`) of 2026-12-24, over the four corners of the
-specification (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V
-and -40 C). Every row comes from the whole chain with atten, lna_core and bias
-simulated from their extracted layouts (capacitance only, with the lumped
-inductors attached) and buffer and sw_driver from their schematics. signoff's
-status column reads "on the schematic" for such a mixed netlist, and its run
-notes name the two cells that stay schematic. The verdict of that run is
-SIGNOFF OPEN, and the one row still missed stands in signoff/pending.
+The table below is spec/table.md of the run `signoff run --release
+signoff/eskarn.toml` at commit 55396e4, 2026-12-24, over the four corners of
+the specification (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at
+1.98 V and -40 C). Every transistor row comes from the whole chain with atten,
+lna_core and bias simulated from their extracted layouts (capacitance only,
+with the lumped inductors attached) and buffer and sw_driver from their
+schematics. signoff's status column reads "on the schematic" for such a mixed
+netlist, and its run notes name the two cells that stay schematic. The rows
+model_s21_error_db and iip3_dbm come from the behavioural model, against the
+same transistors. The verdict of that run is SIGNOFF PASS, and
+signoff/pending is empty. doc/datasheet.rst gives the figures at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, 0 dB state | at least 10 | 14.886 | dB | ss_hot state=0 | 14.886 | 18.29 | met on the schematic |
-| Noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 4.5251 | dB | ss_hot state=0 | 1.9121 | 4.5251 | met on the schematic |
-| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -12.286 | dB | ss_hot state=1 | -26.167 | -12.286 | met on the schematic |
-| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 12.601 |  | ff_cold state=0 | 12.601 | 5241 | met on the schematic |
-| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 5.3572 | dB | ff_cold | 5.3572 | 6.6262 | met on the schematic |
-| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 30.13 | dB | ss_hot | 30.13 | 31.178 | met on the schematic |
-| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.3572 | dB | ff_cold | 5.3572 | 5.9051 | met on the schematic |
-| Least gain step over a fixed-seed mismatch run | at least 0 | 5.752 | dB | tt sample 5 | 5.752 | 5.9826 | met on the schematic |
-| Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state | at least -24 | -19.353 | dBm | ss_cold state=0 | -19.353 | -17.13 | met on the schematic |
-| Supply power, enabled, 0 dB state | at least 0, at most 30 | 22.852 | mW | tt | 22.852 | 22.852 | met on the schematic |
-| Supply current error 2 us after a 10 us supply ramp, against its final value | at least 0, at most 5 | 0 | % | ss_cold | 0 | 0.00028851 | met on the schematic |
-| Tone gain of the whole chain in a transient, 0 dB state, typical corner | at least 10 | 16.382 | dB | tt | 16.382 | 16.382 | met on the schematic |
-| Tone gain of the whole chain in a transient, 0 dB state | at least 10 | 14.877 | dB | ss_hot | 14.877 | 18.283 | met on the schematic |
-| Model against transistors, magnitude of the S21 difference at 2.45 GHz, each state | at least 0, at most 0.5 |  | dB |  |  |  | not measured |
-| Noise figure at 2.45 GHz, 0 dB state, typical corner | at most 4.5 | 3.211 | dB | tt state=0 | 3.211 | 3.211 | met on the schematic (stretch) |
-| Input third-order intercept of the model, two tones near 2.45 GHz | at least -10 |  | dBm |  |  |  | not measured (stretch) |
-
-The typical corner's figures in the 0 dB state, from spec/values.csv of the same
-run, are given below.
-
-| Figure | Limit | Value at tt | Unit |
-|---|---|---|---|
-| S21 at 2.45 GHz | at least 10 | 16.39 | dB |
-| Noise figure at 2.45 GHz | at most 6 | 3.211 | dB |
-| Worst S11, 2.4 to 2.5 GHz | at most -10 | -14.14 | dB |
-| Least Rollett K, 0.5 to 10 GHz | at least 1 | 33.77 |  |
-| Input 1 dB compression point | at least -24 | -17.4 | dBm |
-| Supply power | at most 30 | 22.85 | mW |
-| Tone gain in a transient | at least 10 | 16.38 | dB |
-| Supply current error 2 us after the ramp | at most 5 | 2.987e-05 | % |
-
-The drawn cells are signed in their own configurations, each with one row on
-the cell alone, from the same CI job. Each ends SIGNOFF PASS with zero DRC
-errors and an LVS match.
-
-| Configuration | Row | Limit |
-|---|---|---|
-| signoff/atten.toml | state-0 available loss at 2.45 GHz | at most 1.5 dB |
-| signoff/lna_core.toml | M1's current over ILNA | 45 to 75 |
-| signoff/bias.toml | gm of the LNA's replica diode | 1.4 to 2.8 mS |
-
-signoff/crossings.toml holds each block's shortest bench at the crossings of
-the ranges (doc/notes/crossings.md), and doc/notes/grounds.md the ground
-sweep. With every other bond at the benches' package, K stays above 1 in every
-state at tt and ff_cold up to 0.2 nH on VSS (1.34 at ff_cold), and falls below
-it at 0.3 nH at ff_cold.
+| S21 at 2.45 GHz, 0 dB state | at least 10 | 14.875 | dB | ss_hot state=0 | 14.875 | 18.221 | met on the schematic |
+| Noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 4.5271 | dB | ss_hot state=0 | 1.9148 | 4.5271 | met on the schematic |
+| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -12.243 | dB | ss_hot state=1 | -26.226 | -12.243 | met on the schematic |
+| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 12.581 |  | ff_cold state=0 | 12.581 | 5166.9 | met on the schematic |
+| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 5.3577 | dB | ff_cold | 5.3577 | 6.6251 | met on the schematic |
+| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 30.131 | dB | ss_hot | 30.131 | 31.175 | met on the schematic |
+| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.3577 | dB | ff_cold | 5.3577 | 5.9094 | met on the schematic |
+| Least gain step over a fixed-seed mismatch run | at least 0 | 5.7541 | dB | tt sample 5 | 5.7541 | 5.9846 | met on the schematic |
+| Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state | at least -24 | -17.725 | dBm | ss_cold state=0 | -17.725 | -15.884 | met on the schematic |
+| Supply power, enabled, 0 dB state | at least 0, at most 30 | 25.633 | mW | tt | 25.633 | 25.633 | met on the schematic |
+| Supply current error 2 us after a 10 us supply ramp, against its final value | at least 0, at most 5 | 0 | % | ss_cold | 0 | 0.00030666 | met on the schematic |
+| Tone gain of the whole chain in a transient, 0 dB state, typical corner | at least 10 | 16.372 | dB | tt | 16.372 | 16.372 | met on the schematic |
+| Tone gain of the whole chain in a transient, 0 dB state | at least 10 | 14.861 | dB | ss_hot | 14.861 | 18.216 | met on the schematic |
+| Model against transistors, magnitude of the S21 difference at 2.45 GHz, each state | at least 0, at most 0.5 | 0.00082223 | dB | tt | 0.00082223 | 0.034135 | met on the schematic |
+| Noise figure at 2.45 GHz, 0 dB state, typical corner | at most 4.5 | 3.2134 | dB | tt state=0 | 3.2134 | 3.2134 | met on the schematic (stretch) |
+| Input third-order intercept of the model, two tones near 2.45 GHz | at least -10 | -9.2676 | dBm | ff_cold | -9.2676 | -6.5623 | met on the schematic (stretch) |
 
 ## 3 Tools
 
