@@ -101,7 +101,7 @@ GROUND_NOTE   := doc/notes/grounds.md
 
 grounds: deps netlists layout
 	@mkdir -p build/grounds
-	@for pin in vss vssa vssb; do \
+	@for pin in vss vssa vssb vssc; do \
 	  signoff sim signoff/eskarn.toml sparam steps --corner tt,ff_cold --samples 0 -j $(JOBS) \
 	    --at bond_$$pin=$(GROUND_VALUES) --out build/grounds/$$pin > build/grounds/$$pin.log || true; \
 	done
@@ -110,9 +110,9 @@ grounds: deps netlists layout
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the sparam and steps benches at tt and ff_cold,"; \
 	  echo "with atten, lna_core and bias from their extraction."; \
 	  echo "Each ground bond is swept alone from 0 to 0.5 nH with the others at the benches' package"; \
-	  echo "(VSS 0.1 nH, VSSA and VSSB 0.3 nH each). Each cell is the worst over the six states;"; \
+	  echo "(VSS 0.1 nH, VSSA, VSSB and VSSC 0.3 nH each). Each cell is the worst over the six states;"; \
 	  echo "a miss of the specification's limit is marked."; \
-	  for pin in vss vssa vssb; do \
+	  for pin in vss vssa vssb vssc; do \
 	    echo; echo "## $$(echo $$pin | tr a-z A-Z) swept"; echo; \
 	    $(PYTHON) scripts/sweep_note.py build/grounds/$$pin/spec/values.csv --rows $(GROUND_ROWS) || exit 1; \
 	    echo; echo "Runs that gave no figure:"; \

@@ -13,16 +13,17 @@
 * Package
 * ------------------------------------------------------------------------------
 * VDD arrives through one bond wire, VSS through three or more down-bonds and
-* VSSA and VSSB through one or two each. The ground sweep changes the three
-* inductances. The bond's loss is kept noiseless because it is the bench's,
+* VSSA, VSSB and VSSC through one or two each. The ground sweep and the
+* package configuration change the four inductances. The bond's loss is kept noiseless because it is the bench's,
 * not the IP's.
-.param bond_vss=0.1n bond_vssa=0.3n bond_vssb=0.3n
-.subckt package supply VDD VSS VSSA VSSB ground
+.param bond_vss=0.1n bond_vssa=0.3n bond_vssb=0.3n bond_vssc=0.3n
+.subckt package supply VDD VSS VSSA VSSB VSSC ground
 Lbond supply bond 1n
 Rbond bond   VDD  0.5 noisy=0
 Lvss  VSS    ground {bond_vss}
 Lvssa VSSA   ground {bond_vssa}
 Lvssb VSSB   ground {bond_vssb}
+Lvssc VSSC   ground {bond_vssc}
 .ends package
 
 * ------------------------------------------------------------------------------

@@ -26,7 +26,7 @@ Xbuf tank rfout ibuf vdd vss buffer
 * ------------------------------------------------------------------------------
 * Supply and ports
 * ------------------------------------------------------------------------------
-Xpkg supply vdd vss vssa vssb 0 package
+Xpkg supply vdd vss vssa vssb vssc 0 package
 Vsup supply 0 pwl(0 0 1u {vdd})
 Ren  supply en 100
 Rsource source 0 50

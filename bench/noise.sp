@@ -13,8 +13,8 @@ Eskarn noise bench
 * ------------------------------------------------------------------------------
 * Device and supply
 * ------------------------------------------------------------------------------
-Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb 0 eskarn
-Xpkg supply vdd vss vssa vssb 0 package
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb vssc 0 eskarn
+Xpkg supply vdd vss vssa vssb vssc 0 package
 Xctl att1 att2 att3 att4 att5 controls
 Vsup supply 0 {vdd}
 Ven  enable 0 {vdd}

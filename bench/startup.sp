@@ -15,8 +15,8 @@ Eskarn startup bench
 * ------------------------------------------------------------------------------
 * Device and supply
 * ------------------------------------------------------------------------------
-Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb lna_return eskarn
-Xpkg supply vdd vss vssa vssb 0 package
+Xdut rfin rfout att1 att2 att3 att4 att5 en vdd vss vssa vssb vssc lna_return eskarn
+Xpkg supply vdd vss vssa vssb vssc 0 package
 Xctl att1 att2 att3 att4 att5 controls
 Vsup supply 0 pwl(0 0 10u {vdd})
 Ren  supply en 100

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * One wiring for the chain and for the attenuator's own bench. Section 1 is at
 * RFIN, and driver 1 also switches the state-0 bypass.
-.subckt attenuator RFIN OUT ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB
+.subckt attenuator RFIN OUT ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB VSSC
 Xdrv1 ATT1 s1 p1 VDD VSS sw_driver
 Xdrv2 ATT2 s2 p2 VDD VSS sw_driver
 Xdrv3 ATT3 s3 p3 VDD VSS sw_driver
@@ -132,7 +132,7 @@ Xw_buf  RFOUT VSS                                 wires_buffer
 * ------------------------------------------------------------------------------
 * Receive front end
 * ------------------------------------------------------------------------------
-.subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSRF
-Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB attenuator
+.subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC VSSRF
+Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB VSSC attenuator
 Xamp attout RFOUT EN VDD VSS VSSRF amplifier
 .ends eskarn

@@ -218,7 +218,7 @@ def test_chain_keeps_the_mismatch_between_blocks():
 
 def test_bond_is_read_from_the_fixture(tmp_path):
     fixture = tmp_path / "fixture.spice"
-    fixture.write_text(".param bond_vss=0.1n bond_vssa=0.3n bond_vssb=0.3n\n")
+    fixture.write_text(".param bond_vss=0.1n bond_vssa=0.3n bond_vssb=0.3n bond_vssc=0.3n\n")
     assert extract.bond_henry(fixture) == pytest.approx(1e-10)
     fixture.write_text(".param other=1\n")
     with pytest.raises(DataError):

@@ -18,7 +18,7 @@ Eskarn model bench: amplifier alone, small signal
 * Amplifier and supply
 * ------------------------------------------------------------------------------
 Xamp in rfout en vdd vss 0 amplifier
-Xpkg supply vdd spare vssa vssb 0 package
+Xpkg supply vdd spare vssa vssb vssc 0 package
 Vsup supply 0 {vdd}
 Ven  enable 0 {vdd}
 Ren  enable en 100

@@ -19,7 +19,7 @@ Eskarn model bench: amplifier alone, noise and compression
 * Amplifier and supply
 * ------------------------------------------------------------------------------
 Xamp in rfout en vdd vss 0 amplifier
-Xpkg supply vdd vss vssa vssb 0 package
+Xpkg supply vdd vss vssa vssb vssc 0 package
 Vsup supply 0 {vdd}
 Ven  enable 0 {vdd}
 Ren  enable en 100 noisy=0
