@@ -102,12 +102,12 @@ GROUND_NOTE   := doc/notes/grounds.md
 grounds: deps netlists layout
 	@mkdir -p build/grounds
 	@for pin in vss vssa vssb vssc; do \
-	  signoff sim signoff/eskarn.toml sparam steps --corner tt,ff_cold --samples 0 -j $(JOBS) \
+	  signoff sim signoff/eskarn.toml sparam steps --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
 	    --at bond_$$pin=$(GROUND_VALUES) --out build/grounds/$$pin > build/grounds/$$pin.log || true; \
 	done
 	@{ echo "# Ground inductance sweep"; echo; \
 	  echo "Written by \`make grounds\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
-	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the sparam and steps benches at tt and ff_cold,"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the sparam and steps benches at the four corners,"; \
 	  echo "with atten, lna_core and bias from their extraction."; \
 	  echo "Each ground bond is swept alone from 0 to 0.5 nH with the others at the benches' package"; \
 	  echo "(VSS 0.1 nH, VSSA, VSSB and VSSC 0.3 nH each). Each cell is the worst over the six states;"; \
