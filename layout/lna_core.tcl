@@ -30,9 +30,10 @@ proc stack {x y top} {
     }
 }
 
-# Substrate tap line on its centre line, with metal1 over the whole length.
+# Tap line on its centre line, with metal1 over the whole length.
 # Each end runs on by half a width, so two lines meet in a full corner.
-proc tap_line {x1 y1 x2 y2} {
+proc tap_line {x1 y1 x2 y2 {diffusion psd}} {
+    set contact [dict get {psd psc nsd nsc} $diffusion]
     set half 0.085
     if {$y1 == $y2} {
         set box [list [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]]
@@ -41,12 +42,20 @@ proc tap_line {x1 y1 x2 y2} {
         set box [list [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]]
         set cut [list [expr {$x1 - $half}] [expr {$y1 + 0.3}] [expr {$x1 + $half}] [expr {$y2 - 0.3}]]
     }
-    rect psd {*}$box
+    rect $diffusion {*}$box
     rect li  {*}$box
-    rect psc {*}$cut
+    rect $contact {*}$cut
     rect mcon {*}$cut
     lassign $box left bottom right top
     rect m1 [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
+}
+
+# Closed ring of tap lines through the corners x1 y1 and x2 y2
+proc tap_ring {x1 y1 x2 y2 {diffusion psd}} {
+    tap_line $x1 $y1 $x2 $y1 $diffusion
+    tap_line $x1 $y2 $x2 $y2 $diffusion
+    tap_line $x1 $y1 $x1 $y2 $diffusion
+    tap_line $x2 $y1 $x2 $y2 $diffusion
 }
 
 # ------------------------------------------------------------------------------
@@ -68,20 +77,34 @@ set x_join     [expr {$x_m1_end + 0.6}]
 set x_m3       [expr {$x_m1_end + 1.2 + $pitch}]
 set x_dummy    [expr {$x_m3 + 4 * $pitch}]
 
+# p-well taps (SRC), n-well ring (DNW) and substrate ring (VSS), centre lines
 set x_ring     53.0
-set y_ring_low -3.6
-set y_ring_top 12.1
+set y_ring     3.6
+set x_nwell    54.2
+set y_nwell    4.7
+set x_sub      55.45
+set y_sub_low  -5.85
+set y_sub_top  12.1
 set y_src_low  -12.0
 
-set x_dc       -86.96
+# deep n-well edge, and the n-well ring's edges either side of it
+set x_dnw      54.5
+set y_dnw      5.0
+set nwell_in   1.1
+set nwell_out  0.5
+
+set x_dc       -88.46
 set y_dc       15.05
-set x_r1       -56.3
+set x_r1       -57.8
 set y_r1       15.0
 set y_bank     15.5
-set x_right    57.5
+set x_right    59.5
 set y_r2       23.0
-set x_c9       71.73
+set x_c9       73.73
 set y_c9       12.0
+set x_r4       [expr {$x_c9 + 10.93 + 3.5}]
+set y_r4       10.0
+set y_dnw_run  -8.0
 
 # 25 um MIM units: metal3 plate, column pitch and top plate centre in a column
 set mim_plate  26.86
@@ -177,19 +200,21 @@ foreach side {-1 1} {
     via1 $c1 [expr {$y_m1 + 2.0}]
     rect m2 [expr {$c1 - 0.13}] [expr {$y_m1 + 1.82}] [expr {$c1 + 0.13}] [expr {$y_ibias + 0.25}]
 
-    # sources joined on metal2
+    # sources joined on metal2 and run out to the VSS ring over the wells
+    set outer [expr {$side > 0 ? $c2 : $c0}]
     via1 $c0 [expr {$y_m1 - 1.5}]
     via1 $c2 [expr {$y_m1 - 1.5}]
+    via1 [expr {$side * $x_sub}] [expr {$y_m1 - 1.5}]
     rect m2 [expr {$c0 - 0.13}] [expr {$y_m1 - 1.68}] [expr {$c2 + 0.13}] [expr {$y_m1 - 1.32}]
+    rect m2 [expr {min($outer, $side * $x_sub)}] [expr {$y_m1 - 1.68}] \
+            [expr {max($outer, $side * $x_sub)}] [expr {$y_m1 - 1.32}]
 
-    # dummy shorted to VSS, bridged to the replica's outer source and the ring
+    # dummy shorted to SRC, its own well's tap
     set d [expr {$side * $x_dummy}]
     set dummy_in  [expr {$d - $side * ($pitch + $strip)}]
     set dummy_out [expr {$d + $side * ($pitch + $strip)}]
-    set outer     [expr {$side > 0 ? $c2 : $c0}]
     rect m1 [expr {min($dummy_in, $dummy_out)}] [expr {$y_m1 - $bar_top}] \
             [expr {max($dummy_in, $dummy_out)}] [expr {$y_m1 + $bar_top}]
-    rect m1 [expr {min($dummy_in, $outer)}] [expr {$y_m1 - 0.3}] [expr {max($dummy_in, $outer)}] [expr {$y_m1 + 0.3}]
     rect m1 [expr {min($dummy_out, $side * $x_ring)}] [expr {$y_m1 - 0.3}] \
             [expr {max($dummy_out, $side * $x_ring)}] [expr {$y_m1 + 0.3}]
 }
@@ -234,13 +259,34 @@ rect m3 [expr {-$x_out}] [expr {$y_m2 + 0.6}] $x_out_end [expr {$y_m2 + 2.4}]
 via via2 [expr {-$x_out + 0.3}] [expr {$y_m2 + 0.8}] [expr {$x_out - 0.3}] [expr {$y_m2 + 2.2}]
 
 # ------------------------------------------------------------------------------
+# Isolated p-well of M1 and M3, SRC
+# ------------------------------------------------------------------------------
+
+# The input row sits in its own p-well over a deep n-well, with its body on
+# SRC, so the VSS bond carries no signal into M1 through the substrate.
+tap_ring [expr {-$x_ring}] [expr {-$y_ring}] $x_ring $y_ring
+
+# p-well taps up to the SRC strap on metal3
+rect m3 [expr {-$x_ring - 0.3}] [expr {$y_m1 - 2.0}] [expr {$x_ring + 0.3}] [expr {$y_m1 - 0.6}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_ring}]
+    rect m3 [expr {$x - 0.3}] [expr {$y_m1 - 2.0}] [expr {$x + 0.3}] [expr {$y_m1 + 1.3}]
+    stack $x [expr {$y_m1 + 1.0}] m3
+}
+
+# deep n-well and its n-well ring, DNW
+rect dnwell [expr {-$x_dnw}] [expr {-$y_dnw}] $x_dnw $y_dnw
+rect nwell [expr {-$x_dnw - $nwell_out}] [expr {-$y_dnw - $nwell_out}] [expr {$x_dnw + $nwell_out}] [expr {-$y_dnw + $nwell_in}]
+rect nwell [expr {-$x_dnw - $nwell_out}] [expr {$y_dnw - $nwell_in}] [expr {$x_dnw + $nwell_out}] [expr {$y_dnw + $nwell_out}]
+rect nwell [expr {-$x_dnw - $nwell_out}] [expr {-$y_dnw - $nwell_out}] [expr {-$x_dnw + $nwell_in}] [expr {$y_dnw + $nwell_out}]
+rect nwell [expr {$x_dnw - $nwell_in}] [expr {-$y_dnw - $nwell_out}] [expr {$x_dnw + $nwell_out}] [expr {$y_dnw + $nwell_out}]
+tap_ring [expr {-$x_nwell}] [expr {-$y_nwell}] $x_nwell $y_nwell nsd
+
+# ------------------------------------------------------------------------------
 # Substrate ring, VSS
 # ------------------------------------------------------------------------------
 
-tap_line [expr {-$x_ring}] $y_ring_low $x_ring $y_ring_low
-tap_line [expr {-$x_ring}] $y_ring_top $x_ring $y_ring_top
-tap_line [expr {-$x_ring}] $y_ring_low [expr {-$x_ring}] $y_ring_top
-tap_line $x_ring $y_ring_low $x_ring $y_ring_top
+tap_ring [expr {-$x_sub}] $y_sub_low $x_sub $y_sub_top
 
 # ------------------------------------------------------------------------------
 # DC block and R1
@@ -287,14 +333,12 @@ via via2 $x_gate_via [expr {$y_m1 - 3.4}] [expr {$x_gate_via + 1.2}] [expr {$y_m
 set y_cg_bank [expr {$y_bank + 13.3}]
 device CCG cap_mim_m3_1 0.0 $y_cg_bank w 25 l 25 nx 4 ny 1
 
-# bottom plates (VSS) joined on metal3 and dropped to the ring
+# Bottom plates joined on metal3 and taken down to the SRC strap beside the
+# input row. The cascode gate is grounded on M1's own return, so the VSS bond
+# stays out of the input match.
 set x_bank [expr {-[mim_left 0.0 4 0]}]
 rect m3 [expr {-$x_bank}] [expr {$y_cg_bank - 12.7}] $x_bank [expr {$y_cg_bank + 12.7}]
-foreach x {-45.0 45.0} {
-    rect m3 [expr {$x - 0.5}] [expr {$y_ring_top - 0.4}] [expr {$x + 0.5}] [expr {$y_bank + 1.0}]
-    via via1 [expr {$x - 0.3}] [expr {$y_ring_top - 0.13}] [expr {$x + 0.3}] [expr {$y_ring_top + 0.13}]
-    via via2 [expr {$x - 0.3}] [expr {$y_ring_top - 0.2}] [expr {$x + 0.3}] [expr {$y_ring_top + 0.2}]
-}
+rect m3 [expr {-$x_ring + 0.3}] [expr {$y_m1 - 2.0}] [expr {-$x_ring + 2.3}] [expr {$y_bank + 1.0}]
 
 # top plates (CG) on a bar below the bank
 set y_cg_bar [expr {$y_bank - 1.0}]
@@ -345,6 +389,27 @@ rect m3 [expr {$x_right - 0.3}] [expr {$y_r2_vdd - 0.4}] [expr {$x_c9 - $c9_half
 rect m3 [expr {$x_c9 - $c9_half + 0.4}] [expr {$y_c9 + 9.0}] [expr {$x_c9 - $c9_half + 1.4}] [expr {$y_r2_vdd + 0.4}]
 
 # ------------------------------------------------------------------------------
+# Deep n-well tie
+# ------------------------------------------------------------------------------
+
+# R4 ties DNW to VDD, so the deep n-well floats at RF
+device R4 res_high_po_0p35 $x_r4 $y_r4 l 20 guard 0
+
+# VDD end to C9's bottom plate
+set y_r4_vdd [expr {$y_r4 + 11.0}]
+stack $x_r4 $y_r4_vdd m3
+rect m3 [expr {$x_c9 + 10.0}] [expr {$y_r4_vdd - 0.4}] [expr {$x_r4 + 0.3}] [expr {$y_r4_vdd + 0.4}]
+
+# DNW end under C9 to the n-well ring
+set y_r4_dnw [expr {$y_r4 - 11.0}]
+set x_dnw_drop 50.0
+via1 $x_r4 $y_r4_dnw
+via1 $x_dnw_drop [expr {-$y_nwell}]
+rect m2 [expr {$x_r4 - 0.13}] [expr {$y_dnw_run - 0.2}] [expr {$x_r4 + 0.13}] $y_r4_dnw
+rect m2 [expr {$x_dnw_drop - 0.13}] [expr {$y_dnw_run - 0.2}] [expr {$x_dnw_drop + 0.13}] [expr {-$y_nwell}]
+rect m2 [expr {$x_dnw_drop - 0.13}] [expr {$y_dnw_run - 0.2}] [expr {$x_r4 + 0.13}] [expr {$y_dnw_run + 0.2}]
+
+# ------------------------------------------------------------------------------
 # Pins and output
 # ------------------------------------------------------------------------------
 
@@ -353,7 +418,8 @@ pin SRC   m3 0.0 [expr {$y_src_low + 1.0}]
 pin OUT   m3 36.0 [expr {$y_m2 + 1.5}]
 pin IBIAS m2 [expr {$x_r1 + 1.0}] $y_ibias
 pin VDD   m3 [expr {$x_right + 2.0}] $y_r2_vdd
-pin VSS   m1 [expr {-$x_ring + 0.5}] $y_m1
+pin VSS   m1 [expr {-$x_sub + 0.12}] $y_m1
+pin DNW   m2 [expr {$x_r4 - 2.0}] $y_dnw_run
 
 select top cell
 file mkdir build/layout

@@ -25,9 +25,17 @@ Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 * RETURN is the far end of Ls, and OUT the tank that Ld feeds from VDD.
 .subckt lna IN RETURN OUT IBIAS VDD VSS
 Xlg   IN    gate ind_q10 l=5.1n
-Xcore gate  src  OUT IBIAS VDD VSS lna_core
+Xcore gate  src  OUT IBIAS VDD VSS dnw lna_core
 Xls   src   RETURN ind_q10 l=0.15n
 Xld   VDD   OUT  ind_q10 l=3.2n
+
+* Well junctions of the input row
+* Magic extracts no well junction, so both are placed here from the drawn wells
+* of layout/lna_core.tcl (um2 and um). The p-well is the inside of the n-well
+* ring, 106.8 x 7.8 um. The deep n-well meets the substrate over the outside of
+* that ring, 110 x 11 um, and R4 in the core ties it to VDD.
+Xpw   src   dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=833.04 perim=229.2
+Xps   VSS   dnw  sky130_fd_pr__model__parasitic__diode_ps2dn area=1210 perim=242
 .ends lna
 
 * ------------------------------------------------------------------------------

@@ -26,5 +26,8 @@ T {VDD} -115 14 0 0 0.2 0.2 {}
 L 4 -120 60 -140 60 {}
 B 5 -142.5 57.5 -137.5 62.5 {name=VSS dir=inout}
 T {VSS} -115 54 0 0 0.2 0.2 {}
+L 4 120 20 140 20 {}
+B 5 137.5 17.5 142.5 22.5 {name=DNW dir=inout}
+T {DNW} 115 14 0 1 0.2 0.2 {}
 T {@symname} -40 -130 0 0 0.25 0.25 {}
 T {@name} -40 105 0 0 0.25 0.25 {}
