@@ -102,7 +102,6 @@ set x_right    59.5
 set y_r2       23.0
 set x_c9       73.73
 set y_c9       12.0
-set x_r4       [expr {$x_c9 + 10.93 + 3.5}]
 set y_r4       10.0
 set y_dnw_run  -8.0
 
@@ -111,8 +110,9 @@ set mim_plate  26.86
 set mim_pitch  28.06
 set mim_top    12.7
 
-# metal3 half width of the 20 um MIM unit
+# metal3 half width of the 20 um MIM unit, and R4 beyond it
 set c9_half    10.93
+set x_r4       [expr {$x_c9 + $c9_half + 3.5}]
 
 # contact column k of a finger array centred on x
 proc column {x fingers k} {
@@ -209,7 +209,7 @@ foreach side {-1 1} {
     rect m2 [expr {min($outer, $side * $x_sub)}] [expr {$y_m1 - 1.68}] \
             [expr {max($outer, $side * $x_sub)}] [expr {$y_m1 - 1.32}]
 
-    # dummy shorted to SRC, its own well's tap
+    # dummy shorted to the p-well tap, SRC
     set d [expr {$side * $x_dummy}]
     set dummy_in  [expr {$d - $side * ($pitch + $strip)}]
     set dummy_out [expr {$d + $side * ($pitch + $strip)}]
@@ -398,9 +398,9 @@ device R4 res_high_po_0p35 $x_r4 $y_r4 l 20 guard 0
 # VDD end to C9's bottom plate
 set y_r4_vdd [expr {$y_r4 + 11.0}]
 stack $x_r4 $y_r4_vdd m3
-rect m3 [expr {$x_c9 + 10.0}] [expr {$y_r4_vdd - 0.4}] [expr {$x_r4 + 0.3}] [expr {$y_r4_vdd + 0.4}]
+rect m3 [expr {$x_c9 + $c9_half - 1.0}] [expr {$y_r4_vdd - 0.4}] [expr {$x_r4 + 0.3}] [expr {$y_r4_vdd + 0.4}]
 
-# DNW end under C9 to the n-well ring
+# DNW end along the bottom edge to the n-well ring
 set y_r4_dnw [expr {$y_r4 - 11.0}]
 set x_dnw_drop 50.0
 via1 $x_r4 $y_r4_dnw
