@@ -39,6 +39,13 @@ With the final core (last row) the worst S11 over all 90 cases of that run is
 at ss_hot. In states 1 to 5 the attenuator's pads set S11, and the worst of
 them, -14.0 dB (ss_hot_ret100p, state 1), hardly moves with the LNA.
 
+Without the proxy patch, with atten, lna_core and bias from their extraction
+(`signoff sim signoff/package.toml sparam --samples 0 -j 2`, build/try/pkg_ext
+against build/try/pkg_ext_base), the worst S11 is -10.47 dB at
+ff_cold_vss500p, where the revision 3 core gave -9.42 dB at ff_cold_vss0. K
+still falls to -2.48 at ff_cold_vss500p (-5.28 with the revision 3 core),
+because the present attenuator keeps its switch junctions on VSS.
+
 ## 3 Retune
 
 The LNA should present the load that `make target` prints. With the proxy
