@@ -1,13 +1,15 @@
 # ==============================================================================
-# draw.tcl: drawing procedures shared by the bias and LNA core scripts
+# draw.tcl: drawing procedures shared by the cell scripts
 # ==============================================================================
 
+# Coordinates snap to the kit's 5 nm grid
 proc um {value} {
-    return [format %.3fum $value]
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -18,14 +20,65 @@ proc via1 {x y} {
     rect m2   [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
+# A port at a point, or over a rectangle when x2 and y2 are given
+proc pin {name layer x y {x2 ""} {y2 ""}} {
+    if {$x2 eq ""} {
+        set x2 $x
+        set y2 $y
+    }
+    box values [um [expr {min($x, $x2)}]] [um [expr {min($y, $y2)}]] \
+               [um [expr {max($x, $x2)}]] [um [expr {max($y, $y2)}]]
     label $name c $layer
     port make
 }
 
 # Generator cells are symmetric about their origin, so the origin lands on x y
 proc device {name type x y args} {
+    turned_device $name $type $x $y 0 {*}$args
+}
+
+# ------------------------------------------------------------------------------
+# Bars, via stacks, labels and turned devices
+# ------------------------------------------------------------------------------
+
+proc hbar {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vbar {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Vias are drawn inset from their metals by the enclosure that the kit asks
+# beyond Magic's own via size.
+set via_inset {0.06 0.06 0.07 0.2}
+
+# metals bottom to top over a rectangle, with the vias between them
+proc stack_rect {x1 y1 x2 y2 bottom top} {
+    global via_inset
+    for {set level $bottom} {$level <= $top} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        set inset [lindex $via_inset [expr {$level - 1}]]
+        rect via$level [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+                       [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+    }
+}
+
+proc stack_point {x y bottom top} {
+    stack_rect [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}] $bottom $top
+}
+
+proc net_label {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
+# Magic turns clockwise, and a turn of 90 puts the device's top on its right.
+proc turned_device {name type x y turn args} {
     set params [sky130::sky130_fd_pr__${type}_defaults]
     foreach {key value} $args {
         dict set params $key $value
@@ -33,8 +86,41 @@ proc device {name type x y args} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
     select cell $name
+    if {$turn != 0} {
+        rotate $turn
+    }
     set half_width  [expr {[magic::i2u [box width]] / 2.0}]
     set half_height [expr {[magic::i2u [box height]] / 2.0}]
     move to [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]]
     select clear
+}
+
+# ------------------------------------------------------------------------------
+# Isolated wells
+# ------------------------------------------------------------------------------
+
+# Deep n-well over a rectangle, with the kit's n-well ring (0.4 um outside,
+# 1.03 um inside) and its n-tap ring on local interconnect. The tap reaches
+# the first metal only on the sides listed (n, s, e, w), so other first-metal
+# wires may cross the ring elsewhere.
+proc deep_well {x1 y1 x2 y2 sides} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    sky130::deep_nwell_draw
+    set edge 0.03
+    foreach side $sides {
+        switch $side {
+            n { set strip [list $x1 [expr {$y2 + $edge}] $x2 [expr {$y2 + $edge}]] }
+            s { set strip [list $x1 [expr {$y1 - $edge}] $x2 [expr {$y1 - $edge}]] }
+            e { set strip [list [expr {$x2 + $edge}] $y1 [expr {$x2 + $edge}] $y2] }
+            w { set strip [list [expr {$x1 - $edge}] $y1 [expr {$x1 - $edge}] $y2] }
+        }
+        lassign $strip sx1 sy1 sx2 sy2
+        if {$sy1 == $sy2} {
+            rect viali [expr {$sx1 + 0.4}] [expr {$sy1 - 0.085}] [expr {$sx2 - 0.4}] [expr {$sy1 + 0.085}]
+            rect m1 [expr {$sx1 + 0.3}] [expr {$sy1 - 0.145}] [expr {$sx2 - 0.3}] [expr {$sy1 + 0.145}]
+        } else {
+            rect viali [expr {$sx1 - 0.085}] [expr {$sy1 + 0.4}] [expr {$sx1 + 0.085}] [expr {$sy2 - 0.4}]
+            rect m1 [expr {$sx1 - 0.145}] [expr {$sy1 + 0.3}] [expr {$sx1 + 0.145}] [expr {$sy2 - 0.3}]
+        }
+    }
 }

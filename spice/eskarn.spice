@@ -13,7 +13,17 @@ Xdrv2 ATT2 s2 p2 VDD VSS sw_driver
 Xdrv3 ATT3 s3 p3 VDD VSS sw_driver
 Xdrv4 ATT4 s4 p4 VDD VSS sw_driver
 Xdrv5 ATT5 s5 p5 VDD VSS sw_driver
-Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSS atten
+Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSSC VSS VDD pwin dna dnb atten
+
+* Isolated well junctions
+* Magic extracts no well junction, so the drawn wells of layout/atten.tcl are
+* summed here per node. Areas in um2 and perimeters in um.
+XDpwin pwin dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=339 perim=150
+XDpwa  VSSA dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=137 perim=82
+XDpwb  VSSB dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=508 perim=256
+XDpwc  VSSC dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=137 perim=82
+XDdna  VSS  dna  sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=300
+XDdnb  VSS  dnb  sky130_fd_pr__model__parasitic__diode_ps2dn area=1300 perim=450
 
 Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 .ends attenuator

@@ -50,8 +50,23 @@ L 4 -120 130 -100 130 {}
 B 5 -122.5 127.5 -117.5 132.5 {name=VSSB dir=inout}
 T {VSSB} -95 124 0 0 0.2 0.2 {}
 L 4 -120 150 -100 150 {}
-B 5 -122.5 147.5 -117.5 152.5 {name=VSS dir=inout}
-T {VSS} -95 144 0 0 0.2 0.2 {}
-P 4 5 -100 -150 100 -150 100 170 -100 170 -100 -150 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=VSSC dir=inout}
+T {VSSC} -95 144 0 0 0.2 0.2 {}
+L 4 -120 170 -100 170 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=VSS dir=inout}
+T {VSS} -95 164 0 0 0.2 0.2 {}
+L 4 -120 190 -100 190 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=VDD dir=inout}
+T {VDD} -95 184 0 0 0.2 0.2 {}
+L 4 -120 210 -100 210 {}
+B 5 -122.5 207.5 -117.5 212.5 {name=PWIN dir=inout}
+T {PWIN} -95 204 0 0 0.2 0.2 {}
+L 4 -120 230 -100 230 {}
+B 5 -122.5 227.5 -117.5 232.5 {name=DNA dir=inout}
+T {DNA} -95 224 0 0 0.2 0.2 {}
+L 4 -120 250 -100 250 {}
+B 5 -122.5 247.5 -117.5 252.5 {name=DNB dir=inout}
+T {DNB} -95 244 0 0 0.2 0.2 {}
+P 4 5 -100 -150 100 -150 100 270 -100 270 -100 -150 {}
 T {@symname} -40 -180 0 0 0.3 0.3 {}
 T {@name} 105 -150 0 0 0.2 0.2 {}

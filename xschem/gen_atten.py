@@ -58,7 +58,8 @@ def ports(sheet):
     names = [("iopin", "IN"), ("iopin", "OUT")]
     names += [("ipin", f"S{k}") for k in range(1, 6)]
     names += [("ipin", f"P{k}") for k in range(1, 6)]
-    names += [("iopin", "VSSA"), ("iopin", "VSSB"), ("iopin", "VSS")]
+    names += [("iopin", net) for net in ("VSSA", "VSSB", "VSSC", "VSS", "VDD")]
+    names += [("iopin", net) for net in ("PWIN", "DNA", "DNB")]
     for index, (kind, net) in enumerate(names, start=1):
         sheet.pin(kind, -700, -660 + 60 * index, index, net)
 
@@ -69,10 +70,12 @@ def bypass(sheet, values):
     sheet.text("state-0 bypass", x0, y0 - 160, 0.3)
     for half, (drain, source) in enumerate((("IN", "BYPASS"), ("BYPASS", "OUT")), start=1):
         x = x0 + 400 * (half - 1)
-        sheet.nfet(f"MBYP{half}", x, y0, spec["series_switch"], drain, f"GATE_BYP{half}", source, "VSS")
+        body = spec["input_body"] if half == 1 else spec["output_body"]
+        sheet.nfet(f"MBYP{half}", x, y0, spec["series_switch"], drain, f"GATE_BYP{half}", source, body)
         sheet.text(spec["series_reason"], x + 40, y0 + 40)
         sheet.gate_resistor(f"RGBYP{half}", x + 200, y0, "S1", f"GATE_BYP{half}", values)
-    sheet.nfet("MBYPSH", x0 + 800, y0, spec["shunt_switch"], "BYPASS", "GATE_BYPSH", "VSSB", "VSS")
+    shunt_return = spec["shunt_return"]
+    sheet.nfet("MBYPSH", x0 + 800, y0, spec["shunt_switch"], "BYPASS", "GATE_BYPSH", shunt_return, shunt_return)
     sheet.text(spec["shunt_reason"], x0 + 840, y0 + 40)
     sheet.gate_resistor("RGBYPSH", x0 + 1000, y0, "P1", "GATE_BYPSH", values)
 
@@ -83,12 +86,13 @@ def section(sheet, values, k):
     left = "IN" if k == 1 else f"LINE{k - 1}"
     right = "OUT" if k == 5 else f"LINE{k}"
     sheet.text(f"section {k}", x0, -560, 0.3)
+    sheet.text(f"return {spec['return']}: {spec['return_reason']}", x0, -520)
 
     # series arm
     sheet.resistor("res_generic_po", f"RSER{k}", x0 + 100, -400,
                    values["arm_width"], spec["series_length"], left, right)
     sheet.text(spec["series_reason"], x0 + 120, -360)
-    sheet.nfet(f"MSER{k}", x0 + 300, -400, spec["series_switch"], left, f"GATE_SER{k}", right, "VSS")
+    sheet.nfet(f"MSER{k}", x0 + 300, -400, spec["series_switch"], left, f"GATE_SER{k}", right, spec["body"])
     sheet.text(spec["series_switch_reason"], x0 + 340, -360)
     sheet.gate_resistor(f"RGSER{k}", x0 + 500, -400, f"S{k}", f"GATE_SER{k}", values)
 
@@ -99,9 +103,26 @@ def section(sheet, values, k):
         sheet.resistor("res_generic_po", f"RSHU{k}_{side}", x0 + dx, -100, values["arm_width"],
                        spec["shunt_length"], node, arm)
         sheet.text(spec["shunt_reason"], x0 + dx + 20, -60)
-        sheet.nfet(f"MSHU{k}_{side}", x0 + dx, 100, spec["shunt_switch"], arm, gate, spec["return"], "VSS")
+        sheet.nfet(f"MSHU{k}_{side}", x0 + dx, 100, spec["shunt_switch"], arm, gate, spec["return"],
+                   spec["body"])
         sheet.text(spec["shunt_switch_reason"], x0 + dx + 40, 140)
         sheet.gate_resistor(f"RGSHU{k}_{side}", x0 + dx, 300, f"P{k}", gate, values)
+
+
+def wells(sheet, values):
+    x0, y0 = -300, 400
+    sheet.text("well ties", x0, y0 - 160, 0.3)
+    length = values["well_length"]
+    for index, ring in enumerate(sorted(values["rings"])):
+        x = x0 + 300 * index
+        sheet.resistor("res_high_po", f"R{ring}", x, y0, 0.35, length, "VDD", ring, "VSS")
+        sheet.text(values["well_reason"], x + 20, y0 + 40)
+        sheet.text(values["rings"][ring], x + 20, y0 + 70)
+    well = values["resistive_well"]
+    x = x0 + 300 * len(values["rings"])
+    sheet.resistor("res_high_po", f"R{well}", x, y0, 0.35, length, well,
+                   values["resistive_well_return"], "VSS")
+    sheet.text(values["resistive_well_reason"], x + 20, y0 + 40)
 
 
 def build(values):
@@ -114,6 +135,7 @@ def build(values):
     sheet.resistor("res_high_po", "RBLEED", -300, -400, 0.35, values["bleed_length"], "IN", "VSSA", "VSS")
     sheet.text(values["bleed_reason"], -280, -360)
 
+    wells(sheet, values)
     bypass(sheet, values)
     for k in range(1, 6):
         section(sheet, values, k)
