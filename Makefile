@@ -71,7 +71,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no GDS for $<, see build/layout/$*.log"; exit 1; }
 
 # the attenuator's script draws from the section table
-build/layout/atten.gds: xschem/atten_values.json
+build/layout/atten.gds: xschem/atten_values.json layout/draw.tcl
 build/layout/bias.gds build/layout/lna_core.gds: layout/draw.tcl
 
 doc/layout_%.png: build/layout/%.gds layout/png.py

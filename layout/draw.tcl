@@ -69,7 +69,7 @@ proc stack_rect {x1 y1 x2 y2 bottom top} {
 }
 
 proc stack_point {x y bottom top} {
-    stack_rect [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}] $bottom $top
+    stack_rect [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $bottom $top
 }
 
 proc net_label {name layer x y} {
@@ -123,4 +123,13 @@ proc deep_well {x1 y1 x2 y2 sides} {
             rect m1 [expr {$sx1 - 0.145}] [expr {$sy1 + 0.3}] [expr {$sx1 + 0.145}] [expr {$sy2 - 0.3}]
         }
     }
+}
+
+# Substrate tap strip up to the first metal
+proc substrate_tap {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li $x1 $y1 $x2 $y2
+    rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect m1 $x1 $y1 $x2 $y2
 }

@@ -16,14 +16,16 @@ Xdrv5 ATT5 s5 p5 VDD VSS sw_driver
 Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSSC VSS VDD pwin dna dnb atten
 
 * Isolated well junctions
-* Magic extracts no well junction, so the drawn wells of layout/atten.tcl are
-* summed here per node. Areas in um2 and perimeters in um.
-XDpwin pwin dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=339 perim=150
-XDpwa  VSSA dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=137 perim=82
-XDpwb  VSSB dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=508 perim=256
-XDpwc  VSSC dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=137 perim=82
-XDdna  VSS  dna  sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=300
-XDdnb  VSS  dnb  sky130_fd_pr__model__parasitic__diode_ps2dn area=1300 perim=450
+* Magic extracts no junction diode, so the wells that layout/atten.tcl draws
+* are summed here per node, as its log prints them. A p-well is the hole in its
+* n-well ring (area in um2, perimeter in um). A ring's junction to the
+* substrate takes the outer edge of its n-well.
+XDpwin pwin dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=373.5  perim=156.9
+XDpwa  VSSA dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=156.0  perim=87.2
+XDpwb  VSSB dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=567.2  perim=269.6
+XDpwc  VSSC dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=156.0  perim=87.2
+XDdna  VSS  dna  sky130_fd_pr__model__parasitic__diode_ps2dn area=935.8  perim=324.1
+XDdnb  VSS  dnb  sky130_fd_pr__model__parasitic__diode_ps2dn area=1323.4 perim=482.6
 
 Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 .ends attenuator
