@@ -60,6 +60,7 @@ bias extracted unless a row says otherwise.
 | `signoff sim signoff/package.toml sparam steps --samples 0 -j 3` | least K 5.02 (ff_cold_vss500p, state 0), worst S11 in states 1 to 5 of -12.86 dB (ss_hot_vss0), steps 5.41 to 6.59 dB, total at least 29.20 dB |
 | `signoff sim signoff/eskarn.toml steps --samples 0 -j 3` | steps 5.47 to 6.56 dB, total at least 29.99 dB |
 | `signoff sim signoff/crossings.toml steps --samples 0 -j 3` | steps 5.70 to 6.36 dB, total at least 29.43 dB |
+| `signoff sim signoff/eskarn.toml strong_input --corner tt --at state=5 --samples 0 -j 1` | RFIN from -0.980 to +0.987 V at +10 dBm and from -1.65 to +1.91 V at +16 dBm, state-5 input P1dB 13.6 dBm |
 
 With the bodies on VSS (commit 9fed5a0, extracted), the same package command
 gave a least K of -5.28 at ff_cold_vss500p. The junctions of the bypass and of
@@ -68,3 +69,8 @@ attenuator's state-0 output impedance moved (`signoff sim signoff/eskarn.toml at
 22.5 - j25.3 to 28.1 - j25.9 ohm, and the LNA's target from 17.5 + j23.7 to
 23.6 + j24.1 ohm. S11 in state 0 therefore reaches -7.40 dB at
 ff_cold_vss500p until the LNA is retuned to the new target.
+
+With the resistive tie on MBYP1 and section 1, RFIN's swing at +10 dBm in
+state 5 is symmetric at tt, where the strong-input record of the bodies on VSS
+(doc/notes/strong-input.md) shows a low of -0.829 V against a high of
++0.996 V. The state-5 compression point at tt rose from 10.3 to 13.6 dBm.
