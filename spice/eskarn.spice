@@ -13,7 +13,19 @@ Xdrv2 ATT2 s2 p2 VDD VSS sw_driver
 Xdrv3 ATT3 s3 p3 VDD VSS sw_driver
 Xdrv4 ATT4 s4 p4 VDD VSS sw_driver
 Xdrv5 ATT5 s5 p5 VDD VSS sw_driver
-Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSS atten
+Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSSC VSS VDD pwin dna dnb atten
+
+* Isolated well junctions
+* Magic extracts no junction diode, so the wells that layout/atten.tcl draws
+* are summed here per node, as its log prints them. A p-well is the hole in its
+* n-well ring (area in um2, perimeter in um). A ring's junction to the
+* substrate takes the outer edge of its n-well.
+XDpwin pwin dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=373.5  perim=156.9
+XDpwa  VSSA dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=156.0  perim=87.2
+XDpwb  VSSB dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=567.2  perim=269.6
+XDpwc  VSSC dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=156.0  perim=87.2
+XDdna  VSS  dna  sky130_fd_pr__model__parasitic__diode_ps2dn area=935.8  perim=324.1
+XDdnb  VSS  dnb  sky130_fd_pr__model__parasitic__diode_ps2dn area=1323.4 perim=482.6
 
 Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 .ends attenuator
