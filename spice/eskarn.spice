@@ -38,7 +38,7 @@ Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 .subckt lna IN RETURN OUT IBIAS VDD VSS
 Xlg   IN    gate ind_q10 l=5.1n
 Xcore gate  src  OUT IBIAS VDD VSS dnw lna_core
-Xls   src   RETURN ind_q10 l=0.15n
+Xls   src   RETURN ind_q10 l=0.2n
 Xld   VDD   OUT  ind_q10 l=3.2n
 
 * Well junctions of the input row

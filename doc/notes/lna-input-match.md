@@ -79,3 +79,21 @@ more Lg. Both stay at their present values, because the present match meets
 the aim of -12 dB with the proxy and Ls stands for the LNA's own down-bonds in
 the package. Ls of 0.2 nH is the first change to make if the final attenuator
 lowers the state-0 match at ff_cold.
+
+## 4 Retune after the attenuator's wells
+
+With the attenuator's isolated wells merged, the attenuator's state-0 output
+at tt moved from 22.5 - j25.3 to 28.1 - j25.9 ohm, and the load that matches
+RFIN from 17.5 + j23.7 to 23.6 + j24.1 ohm (27.4 + j24.3 ohm at ff_cold), from
+`signoff sim signoff/eskarn.toml atten --samples 0` on the extracted cell. The
+drawn chain then gave a worst state-0 S11 of -10.81 dB at ff_cold with VSS at
+0 (`signoff sim signoff/package.toml sparam --samples 0`, build/try/pkg_merged),
+inside the limit but short of the -12 dB aim. Ls was therefore raised from
+0.15 to 0.2 nH (three down-bonds in place of four), which raised the real part
+of the LNA's input. The same run with Ls at 0.2 nH and `--at state=0`
+(build/try/pkg_ls200) gave a worst state-0 S11 of -13.36 dB at ff_cold with
+VSS at 0, S21 of at least 14.76 dB and K of at least 23.9 over the fifteen
+package corners. At the four corners of signoff/eskarn.toml (sparam, noise and
+steps, build/try/chain_ls200) the worst S11 in any state is -13.44 dB
+(ss_hot, state 1), S21 at least 15.11 dB, NF 3.12 dB at tt and 4.40 dB at
+ss_hot.
