@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
 .PHONY: all deps netlists layout model layout-png sim test unit signoff pending target grounds crossings \
-        touchstone plots model-records strong-input powerdown datasheet clean
+        touchstone plots model-records strong-input powerdown long-forms datasheet clean
 
 all: netlists layout model
 
@@ -252,6 +252,25 @@ powerdown: deps netlists layout
 	@cat $(POWER_NOTE)
 
 # ------------------------------------------------------------------------------
+# Long forms of the shortened transients
+# ------------------------------------------------------------------------------
+# compress, function and the model bench once in their long form and once as
+# CI runs them, at one corner, with the differences into a note.
+
+LONG_CORNER := tt
+LONG_NOTE   := doc/notes/long-forms.md
+
+long-forms: deps netlists layout model
+	@mkdir -p build/long-forms
+	@{ echo "# Long forms of the transient benches"; echo; \
+	  echo "Written by \`make long-forms\` through scripts/long_forms.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` at $(LONG_CORNER), with atten,"; \
+	  echo "lna_core and bias from their extraction, one core a run."; echo; \
+	  $(PYTHON) scripts/long_forms.py --corner $(LONG_CORNER) --jobs $(JOBS) --out build/long-forms || exit 1; \
+	} > $(LONG_NOTE).new && mv $(LONG_NOTE).new $(LONG_NOTE)
+	@cat $(LONG_NOTE)
+
+# ------------------------------------------------------------------------------
 # Datasheet tables
 # ------------------------------------------------------------------------------
 # The label takes the checked-out commit and the date of the run's values, so a
@@ -267,17 +286,49 @@ datasheet:
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
+# Two lanes share the configurations. The main lane starts with the chain on
+# most of the cores and the side lane with the heaviest of the rest on the
+# others, and each then claims the next configuration left. Each run's whole
+# output is printed when it ends, then every configuration's verdict, and any
+# failed run fails the target. The chain's faults each get a third of its
+# cores, so the side lane keeps only a quarter.
+
+MAIN_CONFIG  := signoff/eskarn.toml
+SIDE_FIRST   := $(filter $(CONFIGS),signoff/package.toml signoff/crossings.toml)
+SIDE_CONFIGS := $(SIDE_FIRST) $(filter-out $(MAIN_CONFIG) $(SIDE_FIRST),$(CONFIGS))
+SIDE_JOBS    ?= $(shell j=$$(( $(JOBS) / 4 )); echo $$(( j > 0 ? j : 1 )))
+MAIN_JOBS    ?= $(shell j=$$(( $(JOBS) - $(SIDE_JOBS) )); echo $$(( j > 0 ? j : 1 )))
+TEST_LOGS    := build/test
 
 test: unit signoff pending
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# mkdir claims a configuration, since it fails for the second lane to try
 signoff: deps netlists layout model
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@rm -rf $(TEST_LOGS) && mkdir -p $(TEST_LOGS)
+	@lane() { \
+	  cores=$$1; shift; \
+	  for config in "$$@"; do \
+	    name=$$(basename $$config .toml); \
+	    mkdir $(TEST_LOGS)/$$name.claimed 2>/dev/null || continue; \
+	    signoff run $$config -j $$cores > $(TEST_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(TEST_LOGS)/$$name.status; \
+	    flock $(TEST_LOGS)/.print sh -c "echo '== signoff run $$config -j $$cores'; cat $(TEST_LOGS)/$$name.log"; \
+	  done; \
+	}; \
+	lane $(MAIN_JOBS) $(MAIN_CONFIG) $(SIDE_CONFIGS) & \
+	lane $(SIDE_JOBS) $(SIDE_CONFIGS) & \
+	wait; \
+	echo "== verdicts"; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "$$config: $$(tail -n 1 $(TEST_LOGS)/$$name.log 2>/dev/null)"; \
+	  [ "$$(cat $(TEST_LOGS)/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "== signoff/pending"

@@ -3,12 +3,17 @@ Eskarn compress bench
 * compress.sp: input 1 dB compression from a stepped single tone
 * ==============================================================================
 
-* The tone's EMF steps up by 2 dB every 10 ns, from -34 dBm available at the
-* first step. The budget code takes the fundamental over the last whole periods
-* of each step, so the gain at every level comes from one transient.
+* The tone's EMF steps up by 2 dB every 6 ns through 13 levels, from -32 dBm
+* available at the first. The budget code takes the fundamental over the last
+* whole periods of each step, so the gain at every level comes from one
+* transient. A step settles to 0.02 dB within 3 ns at tt, even in compression.
+* The levels, dwell and time step are in braces so that --at can restore the
+* long form (make long-forms).
 
 .param state=0
-.param first_dbm=-34 step_db=2 dwell=10n
+.param first_dbm=-32 step_db=2 levels=13 dwell=6n max_step=8p
+.csparam tran_stop={levels * dwell}
+.csparam tran_step={max_step}
 .include $ROOT/bench/fixture.spice
 
 * ------------------------------------------------------------------------------
@@ -24,7 +29,7 @@ Ren  enable en 100
 * ------------------------------------------------------------------------------
 * Stepped tone, 50 ohm source and load
 * ------------------------------------------------------------------------------
-Benvelope envelope 0 V = sqrt(0.4 * pwr(10, (first_dbm + step_db * floor(time / dwell)) / 10))
+Benvelope envelope 0 V = sqrt(0.4 * pwr(10, ({first_dbm} + {step_db} * floor(time / {dwell})) / 10))
 Bemf      emf 0 V = v(envelope) * sin(2 * 3.14159265358979 * 2.45e9 * time)
 Rsource   emf rfin 50
 Rload     rfout vss 50
@@ -34,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(envelope) v(emf) v(rfout) v(vss)
-tran 4p 160n 0 4p
+tran $&tran_step $&tran_stop 0 $&tran_step
 let output = v(rfout) - v(vss)
 wrdata compress.dat v(envelope) v(emf) output
 .endc

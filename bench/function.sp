@@ -4,10 +4,20 @@ Eskarn function bench
 * ==============================================================================
 
 * The control pins step the attenuator from state 0 to state 5 with 1 ns
-* edges, one bit every 25 ns, through the drivers and gate resistors. The
-* budget code takes the tone gain over the last whole periods of each state.
+* edges, one bit at a time, through the drivers and gate resistors. The budget
+* code takes the tone gain over the last whole periods of each state. State 0
+* starts from the operating point and is read after 8 ns. State 1 turns the
+* bypass off through its 26 kohm gate resistor and settles last, within 0.01 dB
+* about 15 ns after its edge at tt, so it is held 22 ns. Each later state is
+* held 16 ns, which leaves two bypass gate time constants before its window.
+* The times and the time step are in braces so that --at can restore the long
+* form (make long-forms).
 
 .param state=0
+.param first_edge=8n bypass_dwell=22n dwell=16n max_step=8p
+.param edge2={first_edge + bypass_dwell}
+.csparam tran_stop={first_edge + bypass_dwell + 4 * dwell}
+.csparam tran_step={max_step}
 .include $ROOT/bench/fixture.spice
 
 * ------------------------------------------------------------------------------
@@ -22,11 +32,11 @@ Ren  enable en 100
 * ------------------------------------------------------------------------------
 * Control pins, thermometer order
 * ------------------------------------------------------------------------------
-Vatt1 drive1 0 pwl(0 0  30n 0  31n {vdd})
-Vatt2 drive2 0 pwl(0 0  55n 0  56n {vdd})
-Vatt3 drive3 0 pwl(0 0  80n 0  81n {vdd})
-Vatt4 drive4 0 pwl(0 0 105n 0 106n {vdd})
-Vatt5 drive5 0 pwl(0 0 130n 0 131n {vdd})
+Vatt1 drive1 0 pwl(0 0 {first_edge}         0 {first_edge + 1n}         {vdd})
+Vatt2 drive2 0 pwl(0 0 {edge2}              0 {edge2 + 1n}              {vdd})
+Vatt3 drive3 0 pwl(0 0 {edge2 + dwell}      0 {edge2 + dwell + 1n}      {vdd})
+Vatt4 drive4 0 pwl(0 0 {edge2 + 2 * dwell}  0 {edge2 + 2 * dwell + 1n}  {vdd})
+Vatt5 drive5 0 pwl(0 0 {edge2 + 3 * dwell}  0 {edge2 + 3 * dwell + 1n}  {vdd})
 Ratt1 drive1 att1 100
 Ratt2 drive2 att2 100
 Ratt3 drive3 att3 100
@@ -45,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(emf) v(rfout) v(vss) v(att1) v(att2) v(att3) v(att4) v(att5)
-tran 4p 155n 0 4p
+tran $&tran_step $&tran_stop 0 $&tran_step
 let output = v(rfout) - v(vss)
 wrdata function.dat v(emf) output v(att1) v(att2) v(att3) v(att4) v(att5)
 .endc

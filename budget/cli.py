@@ -13,6 +13,7 @@ from . import cascade, pads, sparam, tone
 from .dataio import DataError, read_table, vector
 
 TONE_HZ = 2.45e9
+PIN_RAIL = 0.01
 
 
 def run_folder(argument):
@@ -157,11 +158,16 @@ def command_function(args):
     if vdd <= 0:
         raise DataError("control pins never rose")
     state = sum((pin > vdd / 2).astype(int) for pin in pins)
+
+    # A pin's edge couples into the output, so each state ends where a pin
+    # leaves its rail, not where it crosses the middle.
+    moving = np.any([(pin > PIN_RAIL * vdd) & (pin < (1 - PIN_RAIL) * vdd) for pin in pins], axis=0)
+    label = np.where(moving, -1, state)
     gains = {}
-    for start, stop in segments(time, state, 0.5):
-        if stop - start < args.periods / TONE_HZ:
+    for start, stop in segments(time, label, 0.5):
+        value = int(np.interp(stop, time, label))
+        if value < 0 or stop - start < args.periods / TONE_HZ:
             continue
-        value = int(np.interp(stop, time, state))
         _, gains[value] = segment_gain(time, vector(vectors, "v(emf)"), vector(vectors, "output"),
                                        start, stop, args.periods)
     missing = sorted(set(range(6)) - set(gains))
@@ -207,7 +213,7 @@ def parser():
     touchstone.add_argument("--commit", required=True, help="git describe of the tree that ran")
     touchstone.set_defaults(run=command_touchstone)
 
-    for name, run, periods in (("compress", command_compress, 8), ("function", command_function, 16)):
+    for name, run, periods in (("compress", command_compress, 8), ("function", command_function, 8)):
         sub = commands.add_parser(name, help=f"figures of the {name} bench")
         sub.add_argument("dir", nargs="?")
         sub.add_argument("--periods", type=int, default=periods)

@@ -190,4 +190,5 @@ def main():
     show("model_p1db_dbm", model_p1db)
     show("amplifier_nf_db", extract.noise_figure_db(amp_card))
     show("amplifier_p1db_dbm", amp_p1db)
+    show("vsat_v", amp_card["vsat"])
     return 0

@@ -243,6 +243,26 @@ def test_function_known(capsys):
     assert steps == pytest.approx([6, 6, 6, 6, 6.5], abs=0.02)
 
 
+def test_compress_short_form(capsys):
+    assert cli.main(["compress", str(CASES / "compress_short")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["p1db_dbm"]) == pytest.approx(-16.0, abs=0.02)
+    assert float(printed["gain_db"]) == pytest.approx(12.0, abs=0.02)
+
+
+def test_function_short_form(capsys):
+    assert cli.main(["function", str(CASES / "function_short")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(15.0, abs=0.02)
+    gains = [float(printed[f"state{state}_gain_db"]) for state in range(1, 6)]
+    assert gains == pytest.approx([9, 3, -3, -9, -15.5], abs=0.02)
+
+
+def test_state_shorter_than_window_fails(capsys):
+    assert cli.main(["function", str(CASES / "function_short"), "--periods", "24"]) == 1
+    assert "states [0] not found" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("command", ["compress", "function"])
 def test_garbled_tone_tables_fail(command, capsys):
     assert cli.main([command, str(CASES / "garbled")]) == 1

@@ -8,11 +8,18 @@ Eskarn model bench: amplifier alone, noise and compression
 * a noiseless source of four impedances (25, 50 and 100 ohm, and 50 ohm with
 * 3.248 nH, which is 50 ohm of reactance at 2.45 GHz), and the EMF's gain to
 * the output at each. The compress bench's stepped tone then runs from 50 ohm,
-* from -32 dBm available in 2 dB steps of 10 ns.
+* from -32 dBm available in 13 steps of 2 dB and 6 ns.
+
+* The tone's levels, dwell and time step stand ahead of the header, so that a
+* parameter given by --at overrides them and restores the long form (make
+* long-forms).
+.param first_dbm=-32 step_db=2 levels=13 dwell=6n max_step=8p
+.csparam tran_stop={levels * dwell}
+.csparam tran_step={max_step}
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.param state=0 source_ohm=50 source_henry=1e-15 first_dbm=-32 step_db=2 dwell=10n
+.param state=0 source_ohm=50 source_henry=1e-15
 .include $ROOT/bench/fixture.spice
 
 * ------------------------------------------------------------------------------
@@ -27,7 +34,7 @@ Ren  enable en 100 noisy=0
 * ------------------------------------------------------------------------------
 * Source and load
 * ------------------------------------------------------------------------------
-Benvelope envelope 0 V = sqrt(0.4 * pwr(10, (first_dbm + step_db * floor(time / dwell)) / 10))
+Benvelope envelope 0 V = sqrt(0.4 * pwr(10, ({first_dbm} + {step_db} * floor(time / {dwell})) / 10))
 Bemf      emf 0 V = v(envelope) * sin(2 * 3.14159265358979 * 2.45e9 * time)
 Vsource   drive emf dc 0 ac 1
 Rsource   drive series {source_ohm} noisy=0
@@ -80,7 +87,7 @@ wrdata amplifier_noise_4.dat onoise_spectrum
 alterparam source_henry = 1e-15
 reset
 save v(envelope) v(emf) v(rfout) v(vss)
-tran 4p 140n 0 4p
+tran $&tran_step $&tran_stop 0 $&tran_step
 let output = v(rfout) - v(vss)
 wrdata amplifier_compress.dat v(envelope) v(emf) output
 .endc

@@ -76,6 +76,27 @@ def compress(name, first_dbm=-26, steps=8, periods_each=10, points=64):
           [np.array(time), np.array(envelope), np.array(emf), np.array(output)])
 
 
+# The short form's shape: 13 levels of 6 ns from -32 dBm, so a step is not a
+# whole number of periods, and each step's gain settles from the last one's
+# with a 0.4 ns time constant before the window.
+
+def compress_short(name, first_dbm=-32, steps=13, dwell=6e-9, step=8e-12, settle=0.4e-9):
+    time = np.arange(0, steps * dwell, step)
+    index = np.minimum((time // dwell).astype(int), steps - 1)
+    power = first_dbm + 2 * index
+    amplitude = np.sqrt(0.4 * 10 ** (power / 10))
+    gain_db = 12 - np.maximum(0, power + 20) * 0.25
+    before = np.concatenate([[gain_db[0]], gain_db[:-1]])
+    changed = np.maximum.accumulate(np.where(gain_db != before, np.arange(len(time)), 0))
+    since = time - time[changed]
+    start_db = np.where(changed > 0, before[changed], gain_db)
+    settled_db = gain_db + (start_db - gain_db) * np.exp(-since / settle)
+    wave = np.sin(2 * math.pi * TONE_HZ * time)
+    output = amplitude / 2 * 10 ** (settled_db / 20) * wave
+    write(HERE / name / "compress.dat", ["time", "v(envelope)", "v(emf)", "output"],
+          [time, amplitude, amplitude * wave, output])
+
+
 # ------------------------------------------------------------------------------
 # Six states through the pins
 # ------------------------------------------------------------------------------
@@ -99,6 +120,29 @@ def function(name, periods_each=24, points=20):
     write(HERE / name / "function.dat", names, [np.array(column) for column in rows.values()])
 
 
+# The short form's timing: state 0 for 8 ns, state 1 for 22 ns and the others
+# for 16 ns each, with 1 ns edges on the pins. Each state's gain settles from
+# the last one's with a 2 ns time constant once the pin is high. Each edge
+# couples a 1 mV step into the output while the pin moves, which the reader
+# must leave out of the state before it.
+
+def function_short(name, step=1 / (20 * TONE_HZ), settle=2e-9):
+    gains = [15, 9, 3, -3, -9, -15.5]
+    edges = np.array([8e-9, 30e-9, 46e-9, 62e-9, 78e-9])
+    amplitude = 6.32456e-3
+    time = np.arange(0, 94e-9, step)
+    pins = [np.clip((time - edge) / 1e-9, 0, 1) * 1.8 for edge in edges]
+    level_db = np.full(time.shape, float(gains[0]))
+    for state, edge in enumerate(edges + 1e-9, start=1):
+        after = time >= edge
+        level_db[after] = gains[state] + (gains[state - 1] - gains[state]) * np.exp(-(time[after] - edge) / settle)
+    emf = amplitude * np.sin(2 * math.pi * TONE_HZ * time)
+    output = amplitude / 2 * 10 ** (level_db / 20) * np.cos(2 * math.pi * TONE_HZ * time)
+    output += 1e-3 * sum((pin > 0) & (pin < 1.8) for pin in pins)
+    names = ["time", "v(emf)", "output"] + [f"v(att{bit})" for bit in range(1, 6)]
+    write(HERE / name / "function.dat", names, [time, emf, output, *pins])
+
+
 # ------------------------------------------------------------------------------
 # Good halves of the broken cases
 # ------------------------------------------------------------------------------
@@ -117,3 +161,5 @@ if __name__ == "__main__":
     broken_cases()
     compress("compress_known")
     function("function_known")
+    compress_short("compress_short")
+    function_short("function_short")

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# long_forms.py: shortened transients against their long forms
+# ==============================================================================
+import argparse
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# ------------------------------------------------------------------------------
+# Forms
+# ------------------------------------------------------------------------------
+# The long forms are the benches as signed at commit 9fed5a0, restored through
+# the decks' own parameters.
+
+LONG = {
+    "compress": ["first_dbm=-34", "levels=16", "dwell=10n", "max_step=4p"],
+    "function": ["first_edge=30n", "bypass_dwell=25n", "dwell=25n", "max_step=4p"],
+    "model":    ["first_dbm=-32", "levels=14", "dwell=10n", "max_step=4p"],
+}
+
+FIGURES = {
+    "compress": ["p1db_dbm", "gain_db"],
+    "function": ["gain_db"] + [f"state{state}_gain_db" for state in range(1, 6)],
+    "model":    ["s21_error_db", "iip3_dbm", "vsat_v", "amplifier_p1db_dbm"],
+}
+
+LOGS = {"compress": "post.log", "function": "post.log", "model": "command.log"}
+
+SHAPES = {
+    "compress": ("16 levels of 10 ns from -34 dBm, 4 ps steps, 160 ns",
+                 "13 levels of 6 ns from -32 dBm, 8 ps steps, 78 ns"),
+    "function": ("state 0 for 30 ns, each other state for 25 ns, 4 ps steps, 155 ns",
+                 "state 0 for 8 ns, state 1 for 22 ns, each later state for 16 ns, 8 ps steps, 94 ns"),
+    "model":    ("amplifier's tone in 14 levels of 10 ns from -32 dBm, 4 ps steps, 140 ns",
+                 "amplifier's tone in 13 levels of 6 ns from -32 dBm, 8 ps steps, 78 ns"),
+}
+
+
+def command(config, bench, form, corner, out):
+    line = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    if form == "long":
+        line += [word for pair in LONG[bench] for word in ("--at", pair)]
+    return line
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def simulate(job):
+    """Runs one form of one bench and returns its CPU seconds, wall seconds and exit status."""
+    line, log = job
+    start = time.monotonic()
+    with open(log, "w") as output:
+        process = subprocess.Popen(line, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return usage.ru_utime + usage.ru_stime, time.monotonic() - start, os.waitstatus_to_exitcode(status)
+
+
+def figures(out, bench):
+    """Every 'name = number' line of the run's own log, each name's values in order."""
+    logs = sorted((out / "spec" / bench).glob(f"*/{LOGS[bench]}"))
+    if len(logs) != 1:
+        raise SystemExit(f"long_forms: expected one run of {bench} under {out}, found {len(logs)}")
+    values = {}
+    for line in logs[0].read_text().splitlines():
+        name, _, number = line.partition(" = ")
+        try:
+            values.setdefault(name.strip(), []).append(float(number))
+        except ValueError:
+            continue
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Note
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="shortened transients against their long forms")
+    parser.add_argument("--config", default="signoff/eskarn.toml")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--out", type=Path, default=Path("build/long-forms"))
+    args = parser.parse_args(argv)
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    runs = [(bench, form) for bench in LONG for form in ("long", "short")]
+    jobs = [(command(args.config, bench, form, args.corner, args.out / f"{bench}_{form}"),
+             args.out / f"{bench}_{form}.log") for bench, form in runs]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(zip(runs, pool.map(simulate, jobs)))
+    failed = [f"{bench} {form}" for (bench, form), (_, _, status) in results.items() if status != 0]
+    if failed:
+        raise SystemExit(f"long_forms: signoff sim failed for {', '.join(failed)}; see {args.out}")
+
+    print("Each shortened transient keeps its method and is read by the same budget code. The forms are as follows.")
+    print()
+    print("| Bench | Long form | Short form |")
+    print("|---|---|---|")
+    for bench, (before, after) in SHAPES.items():
+        print(f"| {bench} | {before} | {after} |")
+    print()
+    print(f"The table below gives the CPU time of each run, including the cells' extraction, "
+          f"and each figure of the two forms at {args.corner}. Where a figure has a value for "
+          f"each state, the column holds the largest.")
+    print()
+    print("| Bench | Figure | Long form | Short form | Short less long |")
+    print("|---|---|---|---|---|")
+    for bench in LONG:
+        long, short = figures(args.out / f"{bench}_long", bench), figures(args.out / f"{bench}_short", bench)
+        print(f"| {bench} | CPU time (s) | {results[bench, 'long'][0]:.0f} | {results[bench, 'short'][0]:.0f} "
+              f"| {results[bench, 'short'][0] - results[bench, 'long'][0]:+.0f} |")
+        for name in FIGURES[bench]:
+            if name not in long or name not in short:
+                raise SystemExit(f"long_forms: {bench} printed no {name}")
+            before, after = max(long[name]), max(short[name])
+            print(f"| {bench} | {name} | {before:.4f} | {after:.4f} | {after - before:+.4f} |")
+    print()
+    print("The commands were as follows, each at the corner above.")
+    print()
+    for (bench, form), (line, _) in zip(runs, jobs):
+        print(f"- {form}: `{' '.join(line[:-2])}`")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
