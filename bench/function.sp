@@ -15,7 +15,6 @@ Eskarn function bench
 
 .param state=0
 .param first_edge=8n bypass_dwell=22n dwell=16n max_step=8p
-.param edge2={first_edge + bypass_dwell}
 .csparam tran_stop={first_edge + bypass_dwell + 4 * dwell}
 .csparam tran_step={max_step}
 .include $ROOT/bench/fixture.spice
@@ -32,11 +31,11 @@ Ren  enable en 100
 * ------------------------------------------------------------------------------
 * Control pins, thermometer order
 * ------------------------------------------------------------------------------
-Vatt1 drive1 0 pwl(0 0 {first_edge}         0 {first_edge + 1n}         {vdd})
-Vatt2 drive2 0 pwl(0 0 {edge2}              0 {edge2 + 1n}              {vdd})
-Vatt3 drive3 0 pwl(0 0 {edge2 + dwell}      0 {edge2 + dwell + 1n}      {vdd})
-Vatt4 drive4 0 pwl(0 0 {edge2 + 2 * dwell}  0 {edge2 + 2 * dwell + 1n}  {vdd})
-Vatt5 drive5 0 pwl(0 0 {edge2 + 3 * dwell}  0 {edge2 + 3 * dwell + 1n}  {vdd})
+Vatt1 drive1 0 pwl(0 0 {first_edge}                          0 {first_edge + 1n}                          {vdd})
+Vatt2 drive2 0 pwl(0 0 {first_edge + bypass_dwell}           0 {first_edge + bypass_dwell + 1n}           {vdd})
+Vatt3 drive3 0 pwl(0 0 {first_edge + bypass_dwell + dwell}   0 {first_edge + bypass_dwell + dwell + 1n}   {vdd})
+Vatt4 drive4 0 pwl(0 0 {first_edge + bypass_dwell + 2*dwell} 0 {first_edge + bypass_dwell + 2*dwell + 1n} {vdd})
+Vatt5 drive5 0 pwl(0 0 {first_edge + bypass_dwell + 3*dwell} 0 {first_edge + bypass_dwell + 3*dwell + 1n} {vdd})
 Ratt1 drive1 att1 100
 Ratt2 drive2 att2 100
 Ratt3 drive3 att3 100
