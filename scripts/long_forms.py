@@ -124,7 +124,8 @@ def main(argv=None):
     print("The commands were as follows, each at the corner above.")
     print()
     for (bench, form), (line, _) in zip(runs, jobs):
-        print(f"- {form}: `{' '.join(line[:-2])}`")
+        out = line.index("--out")
+        print(f"- {bench}, {form} form: `{' '.join(line[:out] + line[out + 2:])}`")
     return 0
 
 

@@ -1,0 +1,131 @@
+# CI time
+
+A clean-clone CI run of the signed core took 23 min 48 s on an idle 8-core
+machine, and the long transients set that time. The compress and function
+benches and the model bench's amplifier transient are now shorter, the
+configurations run in two lanes side by side, and `make test` is expected to
+take about 10 minutes on 8 idle cores. `make long-forms` checks each shortened
+transient against its long form, and doc/notes/long-forms.md holds its figures.
+
+## 1 Cost of each bench
+
+Each bench was run alone at tt with the extracted cells, one core a run, by
+`signoff sim signoff/eskarn.toml BENCH --corner tt --samples 0 -j 1`, at
+commit 9fed5a0 for the long forms and with the decks of d67d44c for the short
+ones. The table
+gives the CPU time that /usr/bin/time reported for each command, which
+includes the extraction of atten, lna_core and bias (about 5 s). sparam is
+one command over the six states.
+
+| Bench | CPU, long form (s) | CPU, short form (s) |
+|---|---|---|
+| sparam, six states | 34 | |
+| noise | 8 | |
+| steps | 16 | |
+| power | 14 | |
+| startup | 33 | |
+| compress | 328 | 73 |
+| function | 285 | 75 |
+| model | 166 | 57 |
+
+A transient step of the whole chain costs about 8 ms of CPU, and every run
+took the largest step that its tran line allows, so the cost follows the
+number of steps. Within the model bench, the amplifier's transient took 134 s
+of the 166 s in the long form. In the short form the AC part (the attenuator's
+and amplifier's three-ports, the noise runs, the model's AC run and the chain's
+AC run) takes about 20 s, and the three transients about 35 s.
+
+## 2 Shortened transients
+
+The short forms are as follows. Every one keeps its method: the compress
+bench and the model's amplifier still step a single tone through compression in
+one transient, and the function bench still sets its six states through the
+pins and the drivers.
+
+| Bench | Long form | Short form |
+|---|---|---|
+| compress | 16 levels of 10 ns from -34 dBm, 4 ps, 160 ns | 13 levels of 6 ns from -32 dBm, 8 ps, 78 ns |
+| function | state 0 for 30 ns, the others for 25 ns each, 4 ps, 155 ns | state 0 for 8 ns, state 1 for 22 ns, the others for 16 ns each, 8 ps, 94 ns |
+| model, amplifier's tone | 14 levels of 10 ns from -32 dBm, 4 ps, 140 ns | 13 levels of 6 ns from -32 dBm, 8 ps, 78 ns |
+
+The dwell was set from the long runs at tt, by taking the gain over 8 periods
+at a time after each step. A tone step settles to 0.005 dB within 2 ns below
+compression and to 0.02 dB within 3 ns above it, where the bias shifts
+slowly. The window of a 6 ns step starts 2.7 ns after its edge. In the
+function bench, states 2 to 5 settle within 4 ns, and state 1, which turns the
+bypass off through its gate resistor, within 0.013 dB 15 ns after its edge.
+Each state from 2 on is still held about 12 ns, two bypass gate time
+constants, before its window opens, and state 1 about 18 ns. The budget code now reads 8 periods (3.3 ns) in
+the function bench, as it already did in the compress bench.
+
+The sweep's top of -8 dBm stands 7 dB above the highest P1dB of the records
+(-15.3 dBm at ff_hot_high_rc in doc/notes/crossings.md), and its two
+reference levels of -32 and -30 dBm lie 12 dB or more below the lowest
+(-17.7 dBm at ss_cold). Halving the time step
+moved gain_db of the compress bench by 0.008 dB and p1db_dbm by 0.006 dB at
+tt (`--at max_step=4p`). The levels and dwell moved p1db_dbm by 0.025 dB.
+
+Shortening the function bench's window to 8 periods showed that the window
+took in part of the next pin's edge. The reader now ends each state before the
+edge (doc/notes/function-edge-window.md).
+
+## 3 Faults
+
+signoff plants a fault in a copy of the project and runs `signoff run CONFIG
+--only =spec --items=ROW` there, so a fault reruns every bench that its row
+reads, at each of the row's corners, with a third of the run's cores when
+there are three faults. The faults are aimed as follows.
+
+| Fault | Row | Bench | CPU a corner (s) |
+|---|---|---|---|
+| dead_startup | bias_settle_pct | startup | 28 |
+| lna_source_via | s21_db (state 0) | sparam | 5 |
+| model_real_ports | model_s21_error_db | model | 52 |
+
+dead_startup leaves the reference at zero current, which the power row does not
+catch, since zero power meets it. lna_source_via already reruns one AC point a
+corner. model_real_ports reruns the whole model bench. The locked rows
+model_s21_error_db and iip3_dbm read model.s21_error_db and model.iip3_dbm,
+both from the bench named model, and iip3_dbm needs the amplifier's transient
+(the model's tanh limit comes from the transistors' P1dB). A split into an AC
+bench and a transient bench would leave one of the two figures outside the
+bench named model, and a row of its own on an AC bench is not one of the
+[[bench]] or [[fault]] entries that this work may change. The model bench
+therefore stays whole, and its fault costs 4 x 52 s on two cores, where the
+AC part alone would cost 4 x 20 s. The wall time of the fault phase is set by
+dead_startup's rebuild and its startup runs about as much as by the model
+bench, so the split would save well under a minute.
+
+## 4 Configurations side by side
+
+`make test` runs the unit tests, then signoff/eskarn.toml on three quarters of
+JOBS (6 of 8 cores) and, beside it, the other configurations on the remaining
+quarter, signoff/package.toml and signoff/crossings.toml first. Each lane
+claims the next configuration that is left when its run ends, so the lane that
+finishes the chain takes the cell configurations with its 6 cores. Each run's
+output is printed whole when it ends, then every configuration's last line,
+and `make test` fails if any `signoff run` exited non-zero. The chain keeps 6
+cores, because signoff gives each of its three faults a third of them, which
+is the same two cores a fault that 8 cores give.
+
+## 5 Expected wall time
+
+The estimate below sums the measured CPU times at tt over each
+configuration's runs, and assumes that the other corners cost about the same.
+
+| Part | CPU (s) | Cores | Wall (min) |
+|---|---|---|---|
+| set-up and build, as measured before | | | 2.5 |
+| unit tests | 2 | 1 | 0.1 |
+| eskarn rows: 4 corners of every bench, 20 mismatch samples of steps | 1240 | 6 | 4.0 |
+| eskarn faults | 430 | 6 | 2.0 |
+| package: 15 corners of sparam and steps | 560 | 2 | 5.0 |
+| crossings: 2 corners of compress, steps, noise and startup | 220 | 2 | 2.0 |
+| atten, bias, lna_core | | 6 | 1.0 |
+
+The main lane ends near 6 minutes and the side lane near 7, after which the
+main lane has taken the cell configurations, so `make test` should end about
+10 minutes after CI starts, against 23 min 48 s before. That leaves about 2
+minutes of the 12-minute aim for the protect and receive_off benches, the
+driver fault and the new configurations. A fourth fault would give each fault
+only one core at -j 6, so MAIN_JOBS should then be raised to 8.
