@@ -28,6 +28,9 @@ one command over the six states.
 | function | 285 | 75 |
 | model | 166 | 57 |
 
+Other helpers' runs shared the machine, and the same command's CPU time
+varied by up to about 40 % between runs (the short model bench took 57 s here
+and 83 s in doc/notes/long-forms.md), so the figures below carry that spread.
 A transient step of the whole chain costs about 8 ms of CPU, and every run
 took the largest step that its tran line allows, so the cost follows the
 number of steps. Within the model bench, the amplifier's transient took 134 s
@@ -61,9 +64,24 @@ the function bench, as it already did in the compress bench.
 The sweep's top of -8 dBm stands 7 dB above the highest P1dB of the records
 (-15.3 dBm at ff_hot_high_rc in doc/notes/crossings.md), and its two
 reference levels of -32 and -30 dBm lie 12 dB or more below the lowest
-(-17.7 dBm at ss_cold). Halving the time step
-moved gain_db of the compress bench by 0.008 dB and p1db_dbm by 0.006 dB at
-tt (`--at max_step=4p`). The levels and dwell moved p1db_dbm by 0.025 dB.
+(-17.7 dBm at ss_cold). The short compress bench at 4 ps (`signoff sim
+signoff/eskarn.toml compress --corner tt --samples 0 -j 1 --at max_step=4p`)
+gave gain_db 16.359 dB and p1db_dbm -15.859 dBm, so the time step accounts
+for -0.008 dB and -0.006 dB of the differences in doc/notes/long-forms.md, and
+the levels and dwell for the rest.
+
+The short forms were also run at the other three corners, by `signoff sim
+signoff/eskarn.toml compress function model --corner ss_hot,ss_cold,ff_cold
+--samples 0 -j 3` with the decks of commit 4bbebcf. The table sets them beside
+the long forms of the datasheet's release run (commit 55396e4), which came
+before the VSSC pin, so it shows the size of the change and not the shortening
+alone.
+
+| Corner | p1db_dbm, long / short | function gain_db, long / short | iip3_dbm, long / short |
+|---|---|---|---|
+| ss_hot | -16.13 / -16.08 | 14.86 / 14.84 | -6.56 / -6.55 |
+| ss_cold | -17.73 / -17.68 | 15.07 / 15.05 | -8.19 / -8.14 |
+| ff_cold | -17.59 / -17.57 | 18.22 / 18.21 | -9.27 / -9.27 |
 
 Shortening the function bench's window to 8 periods showed that the window
 took in part of the next pin's edge. The reader now ends each state before the
