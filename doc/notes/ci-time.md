@@ -12,10 +12,9 @@ transient against its long form, and doc/notes/long-forms.md holds its figures.
 Each bench was run alone at tt with the extracted cells, one core a run, by
 `signoff sim signoff/eskarn.toml BENCH --corner tt --samples 0 -j 1`, at
 commit 9fed5a0 for the long forms and with the decks of d67d44c for the short
-ones. The table
-gives the CPU time that /usr/bin/time reported for each command, which
-includes the extraction of atten, lna_core and bias (about 5 s). sparam is
-one command over the six states.
+ones. The table gives the CPU time that /usr/bin/time reported for each
+command, which includes the extraction of atten, lna_core and bias (about
+5 s). sparam is one command over the six states.
 
 | Bench | CPU, long form (s) | CPU, short form (s) |
 |---|---|---|
@@ -40,10 +39,10 @@ AC run) takes about 20 s, and the three transients about 35 s.
 
 ## 2 Shortened transients
 
-The short forms are as follows. Every one keeps its method: the compress
-bench and the model's amplifier still step a single tone through compression in
-one transient, and the function bench still sets its six states through the
-pins and the drivers.
+Every short form keeps its method. The compress bench and the model's
+amplifier still step a single tone through compression in one transient, and
+the function bench still sets its six states through the pins and the drivers.
+The forms are as follows.
 
 | Bench | Long form | Short form |
 |---|---|---|
@@ -58,8 +57,9 @@ slowly. The window of a 6 ns step starts 2.7 ns after its edge. In the
 function bench, states 2 to 5 settle within 4 ns, and state 1, which turns the
 bypass off through its gate resistor, within 0.013 dB 15 ns after its edge.
 Each state from 2 on is still held about 12 ns, two bypass gate time
-constants, before its window opens, and state 1 about 18 ns. The budget code now reads 8 periods (3.3 ns) in
-the function bench, as it already did in the compress bench.
+constants, before its window opens, and state 1 about 18 ns. The budget code
+now reads 8 periods (3.3 ns) in the function bench, as it already did in the
+compress bench.
 
 The sweep's top of -8 dBm stands 7 dB above the highest P1dB of the records
 (-15.3 dBm at ff_hot_high_rc in doc/notes/crossings.md), and its two
@@ -112,7 +112,11 @@ bench named model, and a row of its own on an AC bench is not one of the
 therefore stays whole, and its fault costs 4 x 52 s on two cores, where the
 AC part alone would cost 4 x 20 s. The wall time of the fault phase is set by
 dead_startup's rebuild and its startup runs about as much as by the model
-bench, so the split would save well under a minute.
+bench, so the split would save well under a minute. With the short model
+bench the fault is still caught: in a scratch copy with
+tests/faults/model_real_ports.patch applied, `signoff sim signoff/eskarn.toml
+model --corner tt --samples 0 -j 1` gave s21_error_db of 9.58 to 14.88 dB over
+the six states, against at most 0.5 dB.
 
 ## 4 Configurations side by side
 
@@ -123,8 +127,8 @@ claims the next configuration that is left when its run ends, so the lane that
 finishes the chain takes the cell configurations with its 6 cores. Each run's
 output is printed whole when it ends, then every configuration's last line,
 and `make test` fails if any `signoff run` exited non-zero. The chain keeps 6
-cores, because signoff gives each of its three faults a third of them, which
-is the same two cores a fault that 8 cores give.
+cores, because signoff gives each of its three faults a third of them, so
+each fault still gets the two cores that it would get from all 8.
 
 ## 5 Expected wall time
 
@@ -146,4 +150,5 @@ main lane has taken the cell configurations, so `make test` should end about
 10 minutes after CI starts, against 23 min 48 s before. That leaves about 2
 minutes of the 12-minute aim for the protect and receive_off benches, the
 driver fault and the new configurations. A fourth fault would give each fault
-only one core at -j 6, so MAIN_JOBS should then be raised to 8.
+only one core at -j 6, so MAIN_JOBS should then be raised to 8, and the side
+lane will share cores with the chain's faults.
