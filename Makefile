@@ -318,7 +318,7 @@ signoff: deps netlists layout model
 	    flock $(TEST_LOGS)/.print sh -c "echo '== signoff run $$config -j $$cores'; cat $(TEST_LOGS)/$$name.log"; \
 	  done; \
 	}; \
-	lane $(MAIN_JOBS) $(MAIN_CONFIG) $(SIDE_CONFIGS) & \
+	lane $(MAIN_JOBS) $(filter $(MAIN_CONFIG),$(CONFIGS)) $(SIDE_CONFIGS) & \
 	lane $(SIDE_JOBS) $(SIDE_CONFIGS) & \
 	wait; \
 	echo "== verdicts"; \
