@@ -110,9 +110,11 @@ bench and a transient bench would leave one of the two figures outside the
 bench named model, and a row of its own on an AC bench is not one of the
 [[bench]] or [[fault]] entries that this work may change. The model bench
 therefore stays whole, and its fault costs 4 x 52 s on two cores, where the
-AC part alone would cost 4 x 20 s. The wall time of the fault phase is set by
-dead_startup's rebuild and its startup runs about as much as by the model
-bench, so the split would save well under a minute. With the short model
+AC part alone would cost 4 x 20 s. The model fault sets the length of the
+fault phase. In the run of section 5 at -j 3, where each fault had one core,
+model_real_ports took 301 s, dead_startup 124 s and lna_source_via 35 s, so
+on two cores in CI the split would shorten the chain's lane by about a minute
+and a half. With the short model
 bench the fault is still caught: in a scratch copy with
 tests/faults/model_real_ports.patch applied, `signoff sim signoff/eskarn.toml
 model --corner tt --samples 0 -j 1` gave s21_error_db of 9.58 to 14.88 dB over
@@ -132,22 +134,30 @@ each fault still gets the two cores that it would get from all 8.
 
 ## 5 Expected wall time
 
-The estimate below sums the measured CPU times at tt over each
-configuration's runs, and assumes that the other corners cost about the same.
+The chain's configuration was run whole once on this shared machine, by
+`signoff run signoff/eskarn.toml -j 3` at commit ed29f89. Its verdict was
+SIGNOFF PASS, after 15 min 46 s, of which the rows took 644 s and the faults
+301 s. Each long run took about 1.5 times its CPU time of section 1, because
+the other helpers' runs oversubscribed the cores. On an idle CI machine with
+one run a core, a run takes about its CPU time, as the earlier CI run showed
+(its chain rows took 687 s for two rounds of transients of about 320 s).
+
+The estimate below sums the CPU times of section 1 over each configuration's
+runs, and assumes that the other corners cost about the same.
 
 | Part | CPU (s) | Cores | Wall (min) |
 |---|---|---|---|
 | set-up and build, as measured before | | | 2.5 |
 | unit tests | 2 | 1 | 0.1 |
 | eskarn rows: 4 corners of every bench, 20 mismatch samples of steps | 1240 | 6 | 4.0 |
-| eskarn faults | 430 | 6 | 2.0 |
+| eskarn faults, each on 2 cores | 430 | 6 | 2.5 |
 | package: 15 corners of sparam and steps | 560 | 2 | 5.0 |
 | crossings: 2 corners of compress, steps, noise and startup | 220 | 2 | 2.0 |
 | atten, bias, lna_core | | 6 | 1.0 |
 
-The main lane ends near 6 minutes and the side lane near 7, after which the
-main lane has taken the cell configurations, so `make test` should end about
-10 minutes after CI starts, against 23 min 48 s before. That leaves about 2
+The main lane ends near 6.5 minutes and the side lane near 7, and the cell
+configurations follow in whichever lane is free first, so `make test` should
+end 10 to 11 minutes after CI starts, against 23 min 48 s before. That leaves about 2
 minutes of the 12-minute aim for the protect and receive_off benches, the
 driver fault and the new configurations. A fourth fault would give each fault
 only one core at -j 6, so MAIN_JOBS should then be raised to 8, and the side
