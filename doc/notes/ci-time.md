@@ -4,7 +4,7 @@ A clean-clone CI run of the signed core took 23 min 48 s on an idle 8-core
 machine, and the long transients set that time. The compress and function
 benches and the model bench's amplifier transient are now shorter, the
 configurations run in two lanes side by side, and `make test` is expected to
-take about 10 minutes on 8 idle cores. `make long-forms` checks each shortened
+take 10 to 11 minutes on 8 idle cores. `make long-forms` checks each shortened
 transient against its long form, and doc/notes/long-forms.md holds its figures.
 
 ## 1 Cost of each bench
