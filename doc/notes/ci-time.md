@@ -141,7 +141,7 @@ SIGNOFF PASS, after 15 min 46 s, of which the rows took 644 s and the faults
 the other helpers' runs oversubscribed the cores. On an idle CI machine with
 one run a core, a run takes about its CPU time, as the earlier CI run showed
 (its chain rows took 687 s for two rounds of transients of about 320 s).
-`signoff run signoff/crossings.toml -j 3` at commit c6e8552 gave SIGNOFF PASS
+`signoff run signoff/crossings.toml -j 3` at commit 26b1b2c gave SIGNOFF PASS
 after 1 min 25 s and 205 s of CPU, with p1db_dbm -15.92 dBm at ss_cold_low_rc
 and -15.28 dBm at ff_hot_high_rc (-15.9 and -15.3 dBm in the long form of
 doc/notes/crossings.md).
