@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-Written by `make crossings` through scripts/sweep_note.py, at commit 29b6853
+Written by `make crossings` through scripts/sweep_note.py, at commit db0b306
 on 2026-12-24, from `signoff sim signoff/crossings.toml`, with atten, lna_core and
 bias from their extraction. Each block's shortest bench
 ran once: steps for the attenuator and its drivers, noise for the LNA core, compress for
@@ -10,8 +10,8 @@ of the specification's limit is marked.
 
 | Run | atten_step_db | atten_total_db | nf_db | p1db_dbm | bias_settle_pct |
 |---|---|---|---|---|---|
-| ss_cold_low_rc | 5.75 | 29.4 | 2.87 | -15.9 | 0 |
-| ff_hot_high_rc | 6.41 | 30.6 | 3.91 | -15.3 | 0.000355 |
+| ss_cold_low_rc | 5.69 | 29.1 | 2.77 | -15.8 | 0.00297 |
+| ff_hot_high_rc | 6.44 | 29.9 | 3.87 | -15.3 | 0.00552 |
 
 Cells outside the specification's limits: 0.
 
