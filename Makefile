@@ -280,8 +280,13 @@ RUN       ?= build/signoff/eskarn
 RUN_LABEL ?= signoff run signoff/eskarn.toml at commit $(shell git describe --always --dirty), \
              $(shell date -u -r $(RUN)/spec/values.csv +%Y-%m-%d 2>/dev/null)
 
+PACKAGE_RUN       ?= $(dir $(RUN))package
+PACKAGE_RUN_LABEL ?= $(subst signoff/eskarn.toml,signoff/package.toml,$(RUN_LABEL))
+
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py $(RUN)/spec/values.csv --model $(RUN)/spec/model --run "$(strip $(RUN_LABEL))"
+	$(PYTHON) scripts/datasheet_tables.py $(PACKAGE_RUN)/spec/values.csv --package --limits signoff/package.toml \
+	  --run "$(strip $(PACKAGE_RUN_LABEL))"
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -10,10 +10,13 @@ attenuator of five sections sits between the 50 ohm antenna port RFIN and a
 single-ended cascode LNA with inductive source degeneration, and a source
 follower drives the 50 ohm mixer input RFOUT. A constant-gm reference biases the
 LNA through a replica of its input device, so gm and the real part of the input
-impedance hold over temperature. Every block is built from the kit's devices
-(nfet_01v8, pfet_01v8, res_generic_po, res_high_po and cap_mim_m3_1). Lg
-(5.1 nH), Ls (0.15 nH) and Ld (3.2 nH) are lumped inductors with a Q of 10 at
-2.45 GHz, placed outside the drawn core and attached in every simulation.
+impedance hold over temperature. Every switch of the attenuator and the LNA's
+input pair sit in isolated p-wells over deep n-wells, so no signal junction
+rests on the substrate and every row holds over the package's ground range
+(section 7). Every block is built from the kit's devices (nfet_01v8,
+pfet_01v8, res_generic_po, res_high_po and cap_mim_m3_1). Lg (5.1 nH), Ls
+(0.2 nH) and Ld (3.2 nH) are lumped inductors with a Q of 10 at 2.45 GHz,
+placed outside the drawn core and attached in every simulation.
 
 .. code-block:: text
 
@@ -26,10 +29,11 @@ impedance hold over temperature. Every block is built from the kit's devices
            +-----[ state-0 bypass ]-----+  |      |
            |                            |  |      |
     RFIN --+--[ atten: sections 1..5 ]--+--Lg--[ lna_core ]--+--[ buffer ]--RFOUT
-                 |                 |           |        |
-               VSSA              VSSB          Ls       Ld to VDD
-          (sections 1, 2)   (sections 3..5,    |
-                             bypass shunt)   VSSRF
+                 |          |        |         |        |
+               VSSA       VSSB     VSSC        Ls       Ld to VDD
+          (sections   (sections  (section 5)   |
+             1, 2)    3, 4, bypass            VSSRF
+                        shunt)
 
 ATTk inserts the k-th section counted from RFIN, and the pins form a
 thermometer code, so state n has ATT1 to ATTn high and each state adds about
@@ -78,7 +82,10 @@ The top cell ``eskarn`` has the pins below.
      - 50 ohm output to the mixer, AC coupled, referred to VSS
    * - ATT1..ATT5
      - in
-     - attenuator control, thermometer code; ATTk high inserts section k
+     - attenuator control, thermometer code; ATTk high inserts section k.
+       Only thermometer codes are defined, and no figure is given for another
+       code: with ATT1 low and another pin high the bypass conducts beside
+       inserted sections
    * - EN
      - in
      - high enables the bias; low powers every current down
@@ -91,11 +98,16 @@ The top cell ``eskarn`` has the pins below.
        RFOUT drives, and the only substrate tap
    * - VSSA
      - supply
-     - return of the shunt arms of sections 1 and 2, placed beside RFIN
+     - return of the shunt arms and isolated wells of sections 1 and 2,
+       placed beside RFIN
    * - VSSB
      - supply
-     - return of the shunt arms of sections 3 to 5 and of the bypass's middle
-       shunt, placed beside the attenuator's output
+     - return of the shunt arms and isolated wells of sections 3 and 4 and of
+       the bypass's output half and middle shunt
+   * - VSSC
+     - supply
+     - return of the shunt arms and isolated well of section 5, placed beside
+       the attenuator's output
    * - VSSRF
      - supply
      - package ground at the far end of Ls, reached by the LNA source's own
@@ -107,9 +119,9 @@ The top cell ``eskarn`` has the pins below.
 Each ground pin must have its own bonds to the package ground, and VSSRF must
 never be joined to VSS on the chip. RFIN is referred to the board ground and
 RFOUT to VSS, since the mixer is on the same die. Every testbench uses the
-bond inductances below, and the last column gives the range over which every
-row checked by the ground sweep (section 7) was met at tt and ff_cold, with
-the other bonds at their bench values.
+bond inductances below, and the last column gives the range over which the
+package configuration (section 7) holds every row that it checks at tt,
+ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -118,28 +130,24 @@ the other bonds at their bench values.
    * - Pin
      - Bonds
      - In the testbenches
-     - Range met in the sweep
+     - Range held
    * - VDD
      - one bond to the supply
      - 1 nH and 0.5 ohm
-     - not swept
+     - as in the testbenches
    * - VSS
      - three or more down-bonds
      - 0.1 nH
-     - 0.1 to 0.2 nH
-   * - VSSA
-     - one or two down-bonds
-     - 0.3 nH
      - 0 to 0.5 nH
-   * - VSSB
-     - one or two down-bonds
-     - 0.3 nH
-     - 0.2 to 0.4 nH
+   * - VSSA, VSSB, VSSC
+     - one or two down-bonds each
+     - 0.3 nH each
+     - 0.1 to 0.5 nH each
    * - VSSRF
-     - about four parallel down-bonds of 0.6 nH each, with their mutual
+     - about three parallel down-bonds of 0.6 nH each, with their mutual
        inductance
-     - 0.15 nH (Ls)
-     - not swept, since Ls sets the input match
+     - 0.2 nH (Ls)
+     - as in the testbenches, since Ls sets the input match
 
 The supply decoupling is part of the top cell: four 30 um MIM units hold VDD
 directly, and sixty more sit behind 2.4 ohm to damp the resonance of the supply
@@ -482,43 +490,32 @@ which the kit's models are valid (section 4.2), so the figures at the top of
 the sweep are extrapolations of the models. States 1 to 4 were not run at
 these levels.
 
-7 Ground-inductance sweep
-=========================
+7 Package range
+===============
 
-The sparam and steps testbenches were run with each ground bond swept alone
-from 0 to 0.5 nH in steps of 0.1 nH, at tt and ff_cold, with atten, lna_core
-and bias from their extracted layouts (``make grounds``, recorded in the note
-Ground inductance sweep at commit 7cdc96f, 2026-12-24, whose tree then differed
-only in generated notes and plots). The table below gives,
-for each bond, the values at which a row first missed its limit. The slow
-corners were not swept.
+7.1 Package configuration
+-------------------------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 18 35 35
+The package is a range, not a point. signoff/package.toml runs the sparam and
+steps testbenches at tt, ss_hot and ff_cold, each with five packages at the
+ends of the range of section 3: VSS at 0 and at 0.5 nH, the three attenuator
+returns together at 0.1 and at 0.5 nH, and all four bonds at 0.5 nH. The other
+bonds keep their testbench values. Its rows are the specification's S21, S11,
+K, step, total and monotonic limits, and CI runs it. The corner names give the
+package: vss0 and vss500p set VSS, ret100p and ret500p set VSSA, VSSB and VSSC,
+and all500p sets all four.
 
-   * - Bond
-     - Every row met
-     - First miss below that range
-     - First miss above that range
-   * - VSS
-     - 0.1 to 0.2 nH
-     - 0 nH: S11 of -9.42 dB at ff_cold
-     - 0.3 nH: least K of -2.53 at ff_cold
-   * - VSSA
-     - 0 to 0.5 nH
-     - none
-     - none up to 0.5 nH
-   * - VSSB
-     - 0.2 to 0.4 nH
-     - 0.1 nH: a step of 7.22 dB at ff_cold
-     - 0.5 nH: a step of 4.41 dB at ff_cold
+.. package-range: begin
 
-The largest VSS inductance at which K stays above 1 in every state at both tt
-and ff_cold is 0.2 nH, where the least K is 1.30 at ff_cold. At tt alone K
-stays above 1 up to 0.4 nH (1.79), but the total attenuation falls to 27.8 dB
-there, below the specification's 28 dB. VSSB has a lower bound as well as an
-upper one, because below 0.2 nH a step grows beyond 7 dB at ff_cold.
+.. package-range: end
+
+The package table is filled from the same run as section 5, by ``make
+datasheet``.
+
+7.2 Ground-inductance sweep
+---------------------------
+
+@GROUNDS@
 
 8 Crossings of the ranges
 =========================

@@ -119,8 +119,9 @@ bench deck, and the third was taken from reading.
        it can only return through VSS. With the far end of Ls on VSS (0.1 nH)
        S21 fell from 17.0 to 16.0 dB and S11 rose from -15.1 to -10.9 dB.
      - serious
-     - The IP has the pin VSSRF at the far end of Ls (0.15 nH), which the
-       package must return to its ground by its own down-bonds.
+     - The IP has the pin VSSRF at the far end of Ls (then 0.15 nH, now
+       0.2 nH after the retune of E2), which the package must return to its
+       ground by its own down-bonds.
      - every bench ties VSSRF to the bench ground; the ``startup`` bench reads
        M1's current through it
    * - S2
@@ -175,7 +176,8 @@ element changed at a time. Each case changed the plan, and no limit was eased.
        middle shunt to VSSB. Sections 2 to 5 are regular pads of 6.5 to
        6.75 dB, and 7.6 dB for section 5, whose output meets the LNA's input
        in state 4. The pads were set on the extracted attenuator and at the
-       crossings of ``make crossings``.
+       crossings of ``make crossings``. E3 later gave section 5 a return of
+       its own and made every pad regular.
      - ``steps`` bench at every corner with VSSA and VSSB at 0.3 nH;
        ``make grounds``
    * - D3
@@ -266,3 +268,153 @@ element changed at a time. Each case changed the plan, and no limit was eased.
      - moderate
      - The middle shunt returns to VSSB.
      - ``steps`` bench at every corner; ``make grounds``
+
+5 Cases from the review of the drawn core
+=========================================
+
+The drawn core of revision 2 was reviewed by reading its netlists, layouts,
+notes and run records, by a clean-clone CI run, and by runs of its own benches
+on a scratch copy, one element changed at a time. Each case changed the plan
+(revision 3), and no limit was eased. Unless a cell says otherwise, the figures
+of the last column come from ``signoff run signoff/package.toml`` and
+``signoff run signoff/eskarn.toml`` in the CI run of commit @CI@, with atten,
+lna_core and bias from their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With VSS at 0.3 nH the least K was -2.53 at ff_cold (extracted),
+       because the line's switch junctions sat on the substrate and the VSS
+       bounce of the chain's current reached the input through them.
+     - serious
+     - Every switch of the line sits in its own p-well inside a deep n-well.
+       The deep n-wells of VSSA's sections join in the ring node DNA, those
+       of VSSB's and VSSC's in DNB, each tied to VDD through about 20 kohm.
+       The well junctions are the kit's diodes in the top's attenuator wiring,
+       sized from the drawn wells (doc/notes/attenuator-wells.md).
+     - ``signoff/package.toml``, row ``rollett_k``: least K with VSS at
+       0.5 nH of 52.4 at tt, 58.3 at ss_hot and 23.9 at ff_cold (all six
+       states); ``make grounds``
+   * - E2
+     - The input match leaned on the VSS bond, with S11 of -9.42 dB at
+       ff_cold with VSS at 0.
+     - serious
+     - M1 and its replica M3 share one isolated p-well tapped on SRC, the
+       cascode gate's decoupling returns to SRC, and the deep n-well is tied
+       to VDD through about 21 kohm (doc/notes/lna-isolated-well.md). Once the
+       attenuator's wells moved its state-0 output, Ls was raised from 0.15
+       to 0.2 nH to match the new target (doc/notes/lna-input-match.md).
+     - ``signoff/package.toml``, row ``s11_db`` in all six states: worst
+       -13.28 dB with VSS at 0 (ss_hot, state 1) and -13.92 dB with VSS at
+       0.5 nH (ss_hot)
+   * - E3
+     - The steps held only near VSSB of 0.3 nH: 7.22 dB at 0.1 nH and
+       4.41 dB at 0.5 nH at ff_cold, since section 3's arm current crossed
+       the shared VSSB bond into section 5's output arm.
+     - serious
+     - Section 5 returns to its own pin VSSC. Every pad is regular, sized on
+       the extracted cell over the package range with no leak made up for
+       (doc/notes/attenuator-pads-extracted.md).
+     - ``signoff/package.toml``, rows ``atten_step_db``,
+       ``atten_total_db`` and ``atten_monotonic``: steps 5.36 to 6.61 dB
+       and totals of 29.26 dB or more with the returns at 0.1 nH, 5.41 to
+       6.67 dB and 30.61 dB or more at 0.5 nH
+   * - E4
+     - CI took 24.9 to 30.2 minutes, set by the long transients at 9 to 11
+       minutes a corner and the faults that rerun them.
+     - moderate
+     - The compress, function and model transients were shortened (8 ps
+       steps, 6 ns levels, shorter states), each checked once against its
+       long form (doc/notes/long-forms.md), and the configurations run in two
+       lanes side by side (doc/notes/ci-time.md).
+     - the CI run of commit @CI@: @CITIME@ of wall time on 8 cores
+   * - E5
+     - With EN low and the pins in state 0, the bypass brings the antenna to
+       M1's gate, 2.71 V gate to drain at +10 dBm at tt.
+     - serious
+     - Receive-off mode, in which EN low inserts every section through the
+       drivers.
+     - not built yet: the protect bench, its rows and the driver fault are
+       listed in signoff/pending
+   * - E6
+     - The bias cell's row took the replica's gm over a window that a
+       reference with twice the temperature drift also passes.
+     - moderate
+     - A configuration of its own holds the replica's gm within 10 % of its
+       27 C value from -40 to 85 C at the typical process.
+     - ``signoff/bias_temp.toml``, row ``replica_gm_temp_ms``: 1.989 to
+       2.055 mS against 2.021 mS at 27 C
+
+6 Cases from the review of revision 3
+=====================================
+
+A further reading of revision 3, by hand and with a small nodal model of ideal
+pads, gave five cases. Each held and changed the plan before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A deep n-well ring tied solidly to VDD puts about 3 to 4 pF from a
+       return to VDD, which resonates with the return's bond near the band
+       and drags the steps down with all bonds at 0.5 nH.
+     - serious
+     - Each ring node (DNA, DNB) is tied to VDD through about 20 kohm, so a
+       return sees its p-well junctions in series with the ring's smaller
+       junction to the substrate. The p-wells are holes of their own around
+       each switch.
+     - ``signoff/package.toml``, rows ``atten_step_db`` and
+       ``atten_total_db`` with VSS, VSSA, VSSB and VSSC all at 0.5 nH: steps
+       5.54 to 6.57 dB and total 30.51 dB at ss_hot, 5.23 to 6.41 dB and
+       30.20 dB at ff_cold
+   * - W2
+     - A solid body tie on the switches that RFIN reaches clamps RFIN's
+       negative swing, and over a deep n-well each clamping junction is the
+       emitter of a vertical npn that draws from VDD.
+     - moderate
+     - The p-well of MBYP1 and section 1 (PWIN) is tied to VSSA through
+       about 20 kohm, and the ring resistor limits any collector current.
+     - ``make strong-input`` (doc/notes/strong-input.md): RFIN's swing at
+       +10 dBm in state 5 at the four corners. The supply current at
+       +16 dBm with EN low comes with the protect bench, which is not built
+       yet and is listed in signoff/pending.
+   * - W3
+     - The protect peaks catch a driver that ignores EN only on driver 1,
+       and no row holds the receive-off attenuation.
+     - moderate
+     - An AC bench holds the gain to the LNA input with EN low, pins at
+       state 0 against state 5, within 0.5 dB, and the driver fault is aimed
+       at it.
+     - not built yet: the receive_off bench, its row and the driver fault
+       are listed in signoff/pending
+   * - W4
+     - The chain's configuration holds about 24 long transients once the
+       faults are counted, and the configurations ran one after another.
+     - moderate
+     - Each fault is aimed at its shortest bench (dead_startup at startup,
+       lna_source_via at sparam), and the configurations run side by side.
+       The model fault still reruns the whole model bench, because both
+       locked model rows read the bench named model and benches share no
+       results (doc/notes/ci-time.md).
+     - the CI run of commit @CI@, each configuration's time in
+       doc/notes/ci-time.md
+   * - W5
+     - A code with ATT1 low and other pins high leaves the bypass on beside
+       inserted sections, about 25 ohm at RFIN.
+     - moderate
+     - Only thermometer codes are defined, and the datasheet gives no figure
+       for another code.
+     - the pin table of doc/datasheet.rst and of the README

@@ -143,6 +143,28 @@ def test_datasheet_holds_the_markers_and_the_locked_limits_read():
 
 
 # ------------------------------------------------------------------------------
+# Package range
+# ------------------------------------------------------------------------------
+
+def test_package_block_gives_each_corner_its_worst_values():
+    corners, rows, values = case_values()
+    lines = datasheet_tables.package_block(LABEL, corners, rows, values).splitlines()
+    tt = lines.index("   * - tt")
+    ss_hot = lines.index("   * - ss_hot")
+    assert lines[tt + 1] == "     - 12.25" and lines[ss_hot + 1] == "     - 9.5 (miss)"
+    assert "s21_db (at least 10)" in lines[lines.index("   * - Corner") + 1]
+
+
+def test_package_table_goes_between_its_own_markers(tmp_path):
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text(f"{datasheet_tables.PACKAGE_BEGIN}\n\nold table\n\n{datasheet_tables.PACKAGE_END}\n")
+    datasheet_tables.main([str(CASE / "values.csv"), "--run", LABEL, "--package",
+                           "--limits", str(CASE / "limits.toml"), "--sheet", str(sheet)])
+    text = sheet.read_text()
+    assert "old table" not in text and "   * - ff_cold" in text and LABEL in text
+
+
+# ------------------------------------------------------------------------------
 # Model agreement
 # ------------------------------------------------------------------------------
 

@@ -5,9 +5,11 @@ A five-section switched pi attenuator sits between the 50 ohm antenna port and a
 single-ended cascode LNA with inductive source degeneration, and a source follower
 drives the 50 ohm mixer input. A constant-gm reference biases the LNA through a
 replica of its input device, so gm and the real part of the input impedance hold
-over temperature. Every block is transistors on the kit's devices. Lg, Ls and Ld
-are lumped inductors with a Q of 10, placed outside the core. The datasheet is
-doc/datasheet.rst.
+over temperature. Every switch of the attenuator and the LNA's input pair sit in
+isolated p-wells over deep n-wells, so no signal junction rests on the substrate
+and the chain holds its rows over the package's whole ground range. Every block
+is transistors on the kit's devices. Lg, Ls and Ld are lumped inductors with a
+Q of 10, placed outside the core. The datasheet is doc/datasheet.rst.
 
 ```
            ATT1..ATT5                    EN
@@ -19,10 +21,11 @@ doc/datasheet.rst.
        +-----[ state-0 bypass ]-----+  |      |
        |                            |  |      |
 RFIN --+--[ atten: sections 1..5 ]--+--Lg--[ lna_core ]--+--[ buffer ]--RFOUT
-             |                 |           |        |
-           VSSA              VSSB          Ls       Ld to VDD
-      (sections 1, 2)   (sections 3..5,    |
-                         bypass shunt)   VSSRF
+             |          |        |         |        |
+           VSSA       VSSB     VSSC        Ls       Ld to VDD
+      (sections   (sections  (section 5)   |
+         1, 2)    3, 4, bypass            VSSRF
+                    shunt)
 ```
 
 In the 0 dB state a series-shunt-series bypass carries the signal around the
@@ -38,16 +41,19 @@ The top cell `eskarn` (spice/eskarn.spice) has the pins below.
 |---|---|---|
 | RFIN | in | 50 ohm antenna port, DC tied to VSSA inside |
 | RFOUT | out | 50 ohm output to the mixer, AC coupled |
-| ATT1..ATT5 | in | attenuator control, thermometer code; ATTk high inserts section k, counted from RFIN |
+| ATT1..ATT5 | in | attenuator control, thermometer code; ATTk high inserts section k, counted from RFIN; only thermometer codes are defined |
 | EN | in | high enables the bias; low powers every current down |
 | VDD | supply | 1.8 V, 1.62 to 1.98 V |
 | VSS | supply | ground of the bias, drivers, LNA and buffer, the return of the mixer that RFOUT drives, and the only substrate tap |
-| VSSA | supply | return of the shunt arms of sections 1 and 2, placed beside RFIN |
-| VSSB | supply | return of the shunt arms of sections 3 to 5 and of the bypass's middle shunt, placed beside the attenuator's output |
+| VSSA | supply | return of the shunt arms and isolated wells of sections 1 and 2, placed beside RFIN |
+| VSSB | supply | return of the shunt arms and isolated wells of sections 3 and 4 and of the bypass's output half and middle shunt |
+| VSSC | supply | return of the shunt arms and isolated well of section 5, placed beside the attenuator's output |
 | VSSRF | supply | package ground at the far end of Ls, reached by the LNA source's own down-bonds |
 
 Each ground pin needs its own bonds to the package ground, as below. Every
-bench uses these values (bench/fixture.spice), and `make grounds` sweeps them.
+bench uses these values (bench/fixture.spice). Every row of signoff/package.toml
+holds with VSS anywhere from 0 to 0.5 nH and with VSSA, VSSB and VSSC anywhere
+from 0.1 to 0.5 nH, and `make grounds` sweeps each bond alone.
 
 | Pin | Bonds | Inductance in the benches |
 |---|---|---|
@@ -55,7 +61,8 @@ bench uses these values (bench/fixture.spice), and `make grounds` sweeps them.
 | VSS | three or more down-bonds | 0.1 nH |
 | VSSA | one or two down-bonds | 0.3 nH |
 | VSSB | one or two down-bonds | 0.3 nH |
-| VSSRF | about four parallel down-bonds of 0.6 nH each, counting their mutual inductance; never joined to VSS on the chip | 0.15 nH (Ls) |
+| VSSC | one or two down-bonds | 0.3 nH |
+| VSSRF | about three parallel down-bonds of 0.6 nH each, counting their mutual inductance; never joined to VSS on the chip | 0.2 nH (Ls) |
 
 RFIN is referred to the board ground, since the antenna is off chip, and RFOUT to
 VSS, since the mixer is on the same die. Lg is 5.1 nH and Ld is 3.2 nH. The
@@ -108,6 +115,7 @@ The project needs the tools below, on PATH.
 | OpenVAF | compiles the Verilog-A model (model/eskarn.va) for ngspice |
 | sky130A under PDK_ROOT | models, device generators and xschem symbols |
 | Python 3.11 | budget code and its tests, with the packages of requirements.txt |
+| flock (util-linux) | keeps the two lanes of `make test` from printing into each other |
 | KLayout's Python module ($PYTHON_EXE) | the layout pictures in doc/ (`make layout-png`) |
 
 ## 4 Use
@@ -127,7 +135,7 @@ The targets below run outside CI, and each writes its record.
 | Target | Does |
 |---|---|
 | `make target` | the attenuator's state-0 output impedance and the load that matches RFIN through it, at every corner |
-| `make grounds` | sweeps VSS, VSSA and VSSB from 0 to 0.5 nH at tt and ff_cold into doc/notes/grounds.md |
+| `make grounds` | sweeps VSS, VSSA, VSSB and VSSC from 0 to 0.5 nH, one at a time, at the four corners into doc/notes/grounds.md |
 | `make crossings` | each block's shortest bench at the crossings of the ranges into doc/notes/crossings.md |
 | `make layout-png` | the pictures of the drawn cells under doc/ |
 | `make touchstone` | the whole chain's S-parameters at every corner and state into build/touchstone/eskarn_CORNER_stateK.s2p |
@@ -135,6 +143,7 @@ The targets below run outside CI, and each writes its record.
 | `make model-records` | the model bench at every corner, then the model's full compression curve and a two-tone sweep into doc/plots/ and doc/notes/model-records.md |
 | `make strong-input` | the chain's compression at RFIN in state 5, at the four corners, into doc/notes/strong-input.md |
 | `make powerdown` | the supply current with EN low and with EN high, at the four corners, into doc/notes/powerdown.md |
+| `make long-forms` | the shortened transient benches (compress, function, model) against their long forms at tt, into doc/notes/long-forms.md |
 | `make datasheet RUN=build/signoff/eskarn` | the electrical characteristics of doc/datasheet.rst from that run's spec/values.csv (RUN_LABEL names the run when it was made at another commit) |
 
 ## 5 Files
@@ -151,5 +160,5 @@ The project is laid out as follows.
 | budget/ | budget code: pads, Friis cascade, S-parameters, Touchstone files, matching load, tone figures |
 | scripts/ | the table writers of the sweep notes and of the datasheet, the datasheet plot script and the model records script |
 | tests/ | known-answer tests, cases the project writes in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | configurations (chain, crossings and one a drawn cell), locked limits and the pending list |
+| signoff/ | configurations (chain, package range, crossings, bias over temperature and one a drawn cell), locked limits and the pending list |
 | doc/ | datasheet, design review table, notes on design failures and sweeps, the layout pictures and the datasheet plots |
