@@ -1,6 +1,6 @@
 # Datasheet figures
 
-Written by `make plots` through scripts/plots.py at commit 7cdc96f-dirty on 2026-12-24, from the
+Written by `make plots` through scripts/plots.py at commit 94e3ca4 on 2026-12-24, from the
 `signoff sim signoff/eskarn.toml` runs in build/plots/ (sparam, noise_sweep, compress and steps),
 with atten, lna_core and bias from their extraction and buffer and sw_driver from their
 schematics. The plots in this folder show the same runs.
@@ -12,18 +12,18 @@ Rollett K over 0.5 to 10 GHz in each state.
 
 | Corner | State | S21 (dB) | Worst S11 (dB) | Least K |
 |---|---|---|---|---|
-| tt | 0 | 16.38 | -14.16 | 33.1 |
-| tt | 1 | 10.48 | -16.52 | 139 |
-| tt | 2 | 4.38 | -20.99 | 459 |
-| tt | 3 | -1.75 | -20.02 | 1140 |
-| tt | 4 | -7.95 | -19.76 | 2445 |
-| tt | 5 | -14.22 | -19.72 | 4901 |
-| ff_cold | 0 | 18.22 | -13.01 | 12.6 |
-| ff_cold | 1 | 12.86 | -26.23 | 117 |
-| ff_cold | 2 | 6.24 | -19.33 | 450 |
-| ff_cold | 3 | -0.29 | -17.74 | 1278 |
-| ff_cold | 4 | -6.82 | -17.52 | 2979 |
-| ff_cold | 5 | -12.95 | -17.53 | 3145 |
+| tt | 0 | 16.41 | -14.62 | 110 |
+| tt | 1 | 10.40 | -18.19 | 1074 |
+| tt | 2 | 4.52 | -24.81 | 3114 |
+| tt | 3 | -1.45 | -23.26 | 3921 |
+| tt | 4 | -7.58 | -22.82 | 3591 |
+| tt | 5 | -13.70 | -22.73 | 4106 |
+| ff_cold | 0 | 18.31 | -13.94 | 41.5 |
+| ff_cold | 1 | 12.93 | -31.15 | 666 |
+| ff_cold | 2 | 6.63 | -19.50 | 2354 |
+| ff_cold | 3 | 0.36 | -18.07 | 6378 |
+| ff_cold | 4 | -5.96 | -17.85 | 6478 |
+| ff_cold | 5 | -12.32 | -17.82 | 8716 |
 
 ## 2 Noise figure
 
@@ -31,10 +31,10 @@ The noise figure in state 0 is read from the noise_sweep bench at the band's edg
 
 | Corner | 2.4 GHz (dB) | 2.45 GHz (dB) | 2.5 GHz (dB) |
 |---|---|---|---|
-| tt | 3.18 | 3.21 | 3.27 |
-| ss_hot | 4.47 | 4.53 | 4.61 |
-| ss_cold | 3.03 | 3.08 | 3.15 |
-| ff_cold | 1.89 | 1.91 | 1.94 |
+| tt | 3.08 | 3.12 | 3.18 |
+| ss_hot | 4.33 | 4.40 | 4.49 |
+| ss_cold | 2.95 | 3.01 | 3.09 |
+| ff_cold | 1.81 | 1.83 | 1.87 |
 
 ## 3 Gain steps
 
@@ -43,10 +43,10 @@ all in dB.
 
 | Corner | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 | Total |
 |---|---|---|---|---|---|---|
-| tt | 5.90 | 6.10 | 6.13 | 6.20 | 6.27 | 30.59 |
-| ss_hot | 6.41 | 5.73 | 5.83 | 5.94 | 6.22 | 30.13 |
-| ss_cold | 5.91 | 6.16 | 6.20 | 6.27 | 6.39 | 30.93 |
-| ff_cold | 5.36 | 6.63 | 6.53 | 6.53 | 6.13 | 31.17 |
+| tt | 6.00 | 5.88 | 5.97 | 6.12 | 6.12 | 30.10 |
+| ss_hot | 6.64 | 5.60 | 5.79 | 6.04 | 5.99 | 30.07 |
+| ss_cold | 6.09 | 5.96 | 6.10 | 6.31 | 6.29 | 30.74 |
+| ff_cold | 5.39 | 6.30 | 6.27 | 6.32 | 6.36 | 30.63 |
 
 ## 4 Compression
 
@@ -55,7 +55,7 @@ input 1 dB compression point.
 
 | Corner | Small-signal gain (dB) | Input P1dB (dBm) |
 |---|---|---|
-| tt | 16.36 | -15.88 |
-| ss_hot | 14.85 | -16.13 |
-| ss_cold | 15.06 | -17.73 |
-| ff_cold | 18.20 | -17.59 |
+| tt | 16.39 | -15.92 |
+| ss_hot | 15.07 | -16.37 |
+| ss_cold | 15.19 | -17.82 |
+| ff_cold | 18.28 | -17.63 |
