@@ -28,11 +28,14 @@ Vlna lna_return 0 0
 Rsource rfin 0 50
 Rload   rfout vss 50
 
-.option method=gear
+* Trapezoidal steps of at most 5 ns, because with the attenuator's well diodes
+* gear integration stopped on a timestep too small early in the ramp at
+* ff_cold (doc/notes/well-diode-convergence.md).
+.option method=trap
 
 .control
 save i(vsup) i(vlna) @m.xdut.xamp.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 10n 40u
+tran 10n 40u 0 5n
 
 let supply = -i(vsup)
 let lna = i(vlna)

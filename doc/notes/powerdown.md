@@ -1,6 +1,6 @@
 # Power-down current
 
-Written by `make powerdown` through scripts/sweep_note.py, at commit 7cdc96f-dirty
+Written by `make powerdown` through scripts/sweep_note.py, at commit 94e3ca4-dirty
 on 2026-12-24, from `signoff sim` of the powerdown bench in state 0 at the four
 corners, with atten, lna_core and bias from their extraction. The supply ramps to the
 corner's VDD in 1 us with EN low, and the supply current is averaged in a transient
@@ -11,11 +11,11 @@ these figures, so only runs without a figure are marked.
 | Run | disabled_na | disabled_early_na | enabled_ma |
 |---|---|---|---|
 | tt | 14.5 | 14.5 | 14.2 |
-| ss_hot | 19.7 | 19.7 | 12.5 |
-| ss_cold | 4.76 | 4.76 | 9.02 |
-| ff_cold | 17.7 | 17.7 | 17.2 |
+| ss_hot | 20.9 | 20.9 | 12.5 |
+| ss_cold | 4.77 | 4.77 | 8.99 |
+| ff_cold | no figure | no figure | no figure |
 
-Cells outside the specification's limits or without a figure: 0.
+Cells outside the specification's limits or without a figure: 3.
 
 Runs that gave no figure:
-none
+- ff_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.76164e-07, timestep = 6.25e-15: trouble with node "xdut.xatt.s1", tran simulation(s) aborted and 1 more; see build/powerdown/spec/powerdown/ff_cold/run.log
