@@ -215,10 +215,11 @@ The project's own runs add the limits below.
    * - Supply VDD
      - simulated up to 1.98 V only; no overstress has been characterised
    * - RF input power at RFIN
-     - not characterised; in state 5 RFIN swings within -0.91 to +1.10 V at
-       +10 dBm and reaches +1.77 to +2.25 V at +16 dBm, beyond the models'
-       1.95 V at three corners (section 6); state 0 was run up to -4 dBm
-       only, and states 1 to 4 not at all
+     - not characterised; in state 5 RFIN swings within -1.07 to +1.09 V at
+       +10 dBm and reaches -1.77 to +2.14 V at +16 dBm, beyond the models'
+       1.95 V at two corners (section 6); state 0 was run up to -8 dBm
+       only, and states 1 to 4 not at all. With EN low the pins still set
+       the attenuator, so a strong input in state 0 reaches M1's gate
    * - Control pins and EN
      - simulated between VSS and VDD only
    * - ESD
@@ -445,10 +446,9 @@ The attenuator protects the LNA from strong inputs, and its own limit is the
 chain's input 1 dB compression point in state 5. The strong_input testbench
 steps a 2.45 GHz tone by 1 dB every 10 ns from -6 to +16 dBm available at
 RFIN, and the compression point is found as for the chain's row in state 0
-(``make strong-input``, note Strong input at commit 7cdc96f, 2026-12-24, whose
-tree then differed only in generated notes and plots, with atten, lna_core and
-bias from their extracted layouts). The figures at each
-corner are given below.
+(``make strong-input``, note Strong input at commit db0b306, 2026-12-24, whose
+tree then differed only in generated notes, with atten, lna_core and bias from
+their extracted layouts). The figures at each corner are given below.
 
 .. list-table::
    :header-rows: 1
@@ -460,35 +460,35 @@ corner are given below.
      - RFIN at +10 dBm (V)
      - RFIN at +16 dBm (V)
    * - tt
-     - 10.3
-     - -14.2
-     - -0.83 to +1.00
-     - -0.95 to +2.01
+     - 13.9
+     - -13.7
+     - -0.98 to +0.99
+     - -1.65 to +1.91
    * - ss_hot
-     - 8.56
-     - -15.2
-     - -0.78 to +1.10
-     - -0.90 to +2.25
+     - 13.3
+     - -14.9
+     - -1.07 to +1.09
+     - -1.75 to +2.14
    * - ss_cold
-     - 10.6
-     - -15.8
-     - -0.91 to +1.03
-     - -1.03 to +2.11
+     - 12.9
+     - -15.5
+     - -1.02 to +1.03
+     - -1.77 to +1.99
    * - ff_cold
-     - 11.8
-     - -13.0
-     - -0.85 to +0.89
-     - -1.01 to +1.77
+     - 13.0
+     - -12.3
+     - -0.88 to +0.88
+     - -1.55 to +1.67
 
-The strong-input limit is therefore +8.56 dBm at RFIN, set at ss_hot. The
-negative half of RFIN's swing is held near -0.8 to -1.0 V while the positive
-half keeps rising, which the design review ascribes to the n+ junctions of the
-switches on the line. Finding R10 of the design review table (section 1) put the
-junctions' clamp near +4 dBm, and in this run the 1 dB point lies 4.6 to
-7.8 dB higher. Between +10 and +16 dBm the positive peak passes the 1.95 V up to
-which the kit's models are valid (section 4.2), so the figures at the top of
-the sweep are extrapolations of the models. States 1 to 4 were not run at
-these levels.
+The strong-input limit is therefore +12.9 dBm at RFIN, set at ss_cold. RFIN's
+swing at +10 dBm is symmetric at every corner, so no junction on the line
+clamps it. The p-well of the bypass's input half and of section 1 is tied to
+VSSA through about 20 kohm and follows the line (design review table, section
+6, finding W2). With the bodies on the substrate the negative half was held
+near -0.8 to -1.0 V and the limit was +8.56 dBm at ss_hot. Between +10 and
++16 dBm the peaks pass the 1.95 V up to which the kit's models are valid
+(section 4.2) at ss_hot and ss_cold, so the figures at the top of the sweep are
+extrapolations of the models. States 1 to 4 were not run at these levels.
 
 7 Package range
 ===============
@@ -515,7 +515,52 @@ datasheet``.
 7.2 Ground-inductance sweep
 ---------------------------
 
-@GROUNDS@
+The sparam and steps testbenches were also run with each ground bond swept
+alone from 0 to 0.5 nH in steps of 0.1 nH, at the four corners of section 5,
+with atten, lna_core and bias from their extracted layouts (``make grounds``,
+recorded in the note Ground inductance sweep at commit db0b306, 2026-12-24,
+whose tree then differed only in generated notes). Every row met its limit at
+every point of the sweep. The table below gives the worst value of each row
+over the corners, the six states and the six bond values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 28 18
+
+   * - Bond swept
+     - Least S21 (dB)
+     - Worst S11 (dB)
+     - Least K
+     - Worst step, least to greatest (dB)
+     - Least total (dB)
+   * - VSS
+     - 14.8
+     - -13.3
+     - 23.9
+     - 5.20 to 6.68
+     - 29.7
+   * - VSSA
+     - 15.1
+     - -13.2
+     - 41.5
+     - 5.34 to 6.67
+     - 30.0
+   * - VSSB
+     - 15.1
+     - -13.3
+     - 41.5
+     - 5.38 to 6.64
+     - 29.0
+   * - VSSC
+     - 15.1
+     - -13.4
+     - 41.5
+     - 5.38 to 6.64
+     - 30.0
+
+Before the switches moved into isolated wells, the same sweep met every row
+only with VSS from 0.1 to 0.2 nH and VSSB from 0.2 to 0.4 nH, at tt and
+ff_cold (design review table, section 5, findings E1 to E3).
 
 8 Crossings of the ranges
 =========================
@@ -523,7 +568,7 @@ datasheet``.
 Each block's shortest testbench was run once at the crossings of the
 specification's ranges, with atten, lna_core and bias from their extracted
 layouts (``make crossings``, recorded in the note Crossings of the ranges at
-commit 29b6853, 2026-12-24). ss_cold_low_rc is ss at 1.62 V and -40 C with low
+commit db0b306, 2026-12-24). ss_cold_low_rc is ss at 1.62 V and -40 C with low
 resistors and capacitors, and ff_hot_high_rc is ff at 1.62 V and 85 C with
 high ones. signoff/crossings.toml holds the same figures as rows, which CI
 runs. The worst figures are given below, and each meets the specification's
@@ -539,28 +584,28 @@ limit.
      - Limit
      - Unit
    * - Worst gain step
-     - 5.75
-     - 6.41
+     - 5.69
+     - 6.44
      - 5 to 7
      - dB
    * - Total attenuation
-     - 29.4
-     - 30.6
+     - 29.1
+     - 29.9
      - at least 28
      - dB
    * - Noise figure, state 0
-     - 2.87
-     - 3.91
+     - 2.77
+     - 3.87
      - at most 6
      - dB
    * - Input P1dB, state 0
-     - -15.9
+     - -15.8
      - -15.3
      - at least -24
      - dBm
    * - Start-up settling error
-     - 0
-     - 0.000355
+     - 0.00297
+     - 0.00552
      - at most 5
      - %
 
