@@ -277,7 +277,7 @@ notes and run records, by a clean-clone CI run, and by runs of its own benches
 on a scratch copy, one element changed at a time. Each case changed the plan
 (revision 3), and no limit was eased. Unless a cell says otherwise, the figures
 of the last column come from ``signoff run signoff/package.toml`` and
-``signoff run signoff/eskarn.toml`` in the CI run of commit @CI@, with atten,
+``signoff run signoff/eskarn.toml`` in the CI run of commit 979438d, with atten,
 lna_core and bias from their extraction.
 
 .. list-table::
@@ -334,7 +334,7 @@ lna_core and bias from their extraction.
        steps, 6 ns levels, shorter states), each checked once against its
        long form (doc/notes/long-forms.md), and the configurations run in two
        lanes side by side (doc/notes/ci-time.md).
-     - the CI run of commit @CI@: @CITIME@ of wall time on 8 cores
+     - the CI run of commit 979438d: 10 min 59 s of wall time on 8 cores
    * - E5
      - With EN low and the pins in state 0, the bypass brings the antenna to
        M1's gate, 2.71 V gate to drain at +10 dBm at tt.
@@ -409,7 +409,7 @@ pads, gave five cases. Each held and changed the plan before it was built.
        The model fault still reruns the whole model bench, because both
        locked model rows read the bench named model and benches share no
        results (doc/notes/ci-time.md).
-     - the CI run of commit @CI@, each configuration's time in
+     - the CI run of commit 979438d, each configuration's time in
        doc/notes/ci-time.md
    * - W5
      - A code with ATT1 low and other pins high leaves the bypass on beside

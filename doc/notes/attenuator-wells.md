@@ -74,3 +74,9 @@ With the resistive tie on MBYP1 and section 1, RFIN's swing at +10 dBm in
 state 5 is symmetric at tt, where the strong-input record of the bodies on VSS
 (doc/notes/strong-input.md) shows a low of -0.829 V against a high of
 +0.996 V. The state-5 compression point at tt rose from 10.3 to 13.6 dBm.
+
+The LNA was then retuned to the new target with Ls at 0.2 nH
+(doc/notes/lna-input-match.md, section 4). In the clean-clone CI run of commit
+979438d, signoff/package.toml holds every row at its fifteen corners, with a
+worst S11 of -13.28 dB (ss_hot with VSS at 0, state 1) and a least K of 23.9
+(ff_cold with VSS at 0.5 nH).
