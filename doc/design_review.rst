@@ -409,7 +409,8 @@ pads, gave five cases. Each held and changed the plan before it was built.
        The model fault still reruns the whole model bench, because both
        locked model rows read the bench named model and benches share no
        results (doc/notes/ci-time.md).
-     - the CI run of commit 979438d, each configuration's time in
+     - the CI run of commit 979438d, 10 min 59 s of wall time with the
+       configurations in two lanes; the cost of each bench in
        doc/notes/ci-time.md
    * - W5
      - A code with ATT1 low and other pins high leaves the bypass on beside
