@@ -13,16 +13,6 @@ load bias
 
 source layout/draw.tcl
 
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
 # Enclosures follow the kit's own via2_draw
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -34,7 +24,7 @@ proc via2 {x y} {
 proc riser {x y1 y2} {
     via2 $x $y1
     via2 $x $y2
-    vline m3 $x [expr {min($y1, $y2) - 0.2}] [expr {max($y1, $y2) + 0.2}] 0.4
+    vbar m3 $x [expr {min($y1, $y2) - 0.2}] [expr {max($y1, $y2) + 0.2}] 0.4
 }
 
 # Riser to a channel bus, which is drawn later over every x it serves
@@ -101,7 +91,7 @@ foreach {name fingers drain} $mirror {
             }
         }
         if {$fingers > 1} {
-            hline m2 $y_drain $first [expr {$first + 2 * ($fingers / 2) * $pitch_p}] 0.5
+            hbar m2 $y_drain $first [expr {$first + 2 * ($fingers / 2) * $pitch_p}] 0.5
         }
     }
     set x [expr {$x + $half}]
@@ -121,11 +111,11 @@ rect m1 $x_gate_left [expr {$y_pmos + $wp / 2.0 + 0.205}] $x_gate_right [expr {$
 
 # diode
 set x_diode [mirror_contact MP2 8]
-vline m2 $x_diode $y_drain [expr {$y_pmos + $gate_p}] 0.26
+vbar m2 $x_diode $y_drain [expr {$y_pmos + $gate_p}] 0.26
 via1 $x_diode [expr {$y_pmos + $gate_p}]
 
 # source track, tied to the rails through the dummies
-hline m2 $y_supply [dict get $center DP1] [dict get $center DP2] 0.5
+hbar m2 $y_supply [dict get $center DP1] [dict get $center DP2] 0.5
 
 # ------------------------------------------------------------------------------
 # Small pMOS
@@ -145,11 +135,11 @@ foreach {name w l drain gate} $small_p {
 
     # source to ring, ring to VDD rail
     rect m1 [expr {$x + $cx}] [expr {$y_pmos - 0.1}] [expr {$x + $rx}] [expr {$y_pmos + 0.1}]
-    vline m1 [expr {$x + $rx}] $y_pmos [expr {$y_pmos + $ring_p}] 0.23
+    vbar m1 [expr {$x + $rx}] $y_pmos [expr {$y_pmos + $ring_p}] 0.23
 
     # drain
     via1 [expr {$x - $cx}] $y_pmos
-    hline m2 $y_pmos $x_drop [expr {$x - $cx}] 0.3
+    hbar m2 $y_pmos $x_drop [expr {$x - $cx}] 0.3
     drop $drain $x_drop $y_pmos
 
     # gate, with the spare contact padded to the least metal1 area
@@ -162,8 +152,8 @@ foreach {name w l drain gate} $small_p {
 set x_right [expr {$x_left + 0.5}]
 
 # supply rails and well
-hline m1 [expr {$y_pmos + $ring_p}] -0.3 $x_right 0.23
-hline m1 [expr {$y_pmos - $ring_p}] -0.3 $x_mirror_end 0.23
+hbar m1 [expr {$y_pmos + $ring_p}] -0.3 $x_right 0.23
+hbar m1 [expr {$y_pmos - $ring_p}] -0.3 $x_mirror_end 0.23
 rect nwell -0.5 [expr {$y_pmos - $wp / 2.0 - 1.1}] $x_right [expr {$y_pmos + $wp / 2.0 + 1.1}]
 
 # ------------------------------------------------------------------------------
@@ -237,11 +227,11 @@ foreach {name w l drain gate} $small_n {
 
     # source to ring, ring to VSS rail
     rect m1 [expr {$x + $cx}] [expr {$y_cascode - 0.1}] [expr {$x + $rx}] [expr {$y_cascode + 0.1}]
-    vline m1 [expr {$x + $rx}] $y_cascode $y_vss 0.23
+    vbar m1 [expr {$x + $rx}] $y_cascode $y_vss 0.23
 
     # drain
     via1 [expr {$x - $cx}] $y_cascode
-    hline m2 $y_cascode $x_drop [expr {$x - $cx}] 0.3
+    hbar m2 $y_cascode $x_drop [expr {$x - $cx}] 0.3
     drop $drain $x_drop $y_cascode
 
     # gate, with the spare contact padded to the least metal1 area
@@ -265,21 +255,21 @@ set x_cascode 38.6
 
 # pair row tracks: drain1, drain2, source2, VSS
 foreach track {0 1 2 3} {
-    hline m2 [expr {$y_pair + [lindex $tracks $track]}] 1.05 [expr {$x_pair_end - 1.05}] 0.5
+    hbar m2 [expr {$y_pair + [lindex $tracks $track]}] 1.05 [expr {$x_pair_end - 1.05}] 0.5
 }
 set y_source2 [expr {$y_pair + [lindex $tracks 2]}]
-hline m2 $y_source2 [expr {$x_pair_end - 1.05}] $x_res 0.5
-vline m2 $x_res [expr {$y_res - 4.85}] $y_source2 0.5
+hbar m2 $y_source2 [expr {$x_pair_end - 1.05}] $x_res 0.5
+vbar m2 $x_res [expr {$y_res - 4.85}] $y_source2 0.5
 
 # cascode row tracks: ngate, pgate, drain1, drain2
 foreach track {0 1 2 3} {
-    hline m2 [expr {$y_cascode + [lindex $tracks $track]}] 2.55 [expr {$x_cascode_end - 2.55}] 0.5
+    hbar m2 [expr {$y_cascode + [lindex $tracks $track]}] 2.55 [expr {$x_cascode_end - 2.55}] 0.5
 }
 
 # gate rails
 foreach side {1 -1} {
-    hline m2 [expr {$y_pair + $side * $gate_n}] 2.8 [expr {$x_ngate + 0.2}] 0.4
-    hline m2 [expr {$y_cascode + $side * $gate_n}] 2.8 [expr {$x_cascode + 0.2}] 0.4
+    hbar m2 [expr {$y_pair + $side * $gate_n}] 2.8 [expr {$x_ngate + 0.2}] 0.4
+    hbar m2 [expr {$y_cascode + $side * $gate_n}] 2.8 [expr {$x_cascode + 0.2}] 0.4
 }
 
 # cascode to pair
@@ -299,11 +289,11 @@ drop cascode $x_cascode [expr {$y_cascode - $gate_n}]
 via2 $x_cascode [expr {$y_cascode + $gate_n}]
 
 # VSS rails, joined at the left edge
-hline m1 [expr {$y_pair - $ring_n}]    -0.8 [expr {$x_res + 3.4}] 0.23
-hline m1 [expr {$y_pair + $ring_n}]    -0.8 $x_pair_end 0.23
-hline m1 [expr {$y_cascode - $ring_n}] -0.8 $x_cascode_end 0.23
-hline m1 $y_vss                        -0.8 $x_small_end 0.23
-vline m1 -0.65 [expr {$y_pair - $ring_n - 0.115}] [expr {$y_vss + 0.115}] 0.3
+hbar m1 [expr {$y_pair - $ring_n}]    -0.8 [expr {$x_res + 3.4}] 0.23
+hbar m1 [expr {$y_pair + $ring_n}]    -0.8 $x_pair_end 0.23
+hbar m1 [expr {$y_cascode - $ring_n}] -0.8 $x_cascode_end 0.23
+hbar m1 $y_vss                        -0.8 $x_small_end 0.23
+vbar m1 -0.65 [expr {$y_pair - $ring_n - 0.115}] [expr {$y_vss + 0.115}] 0.3
 
 # pair source track (VSS) to the dummies
 via1 1.05 [expr {$y_pair + [lindex $tracks 3]}]
@@ -321,7 +311,7 @@ set y_top [expr {$y_pmos + $ring_p + 1.5}]
 foreach {name k} {MP4 8 MP3 6} {
     set x [mirror_contact $name $k]
     via2 $x $y_drain
-    vline m3 $x [expr {$y_drain - 0.2}] $y_top 0.4
+    vbar m3 $x [expr {$y_drain - 0.2}] $y_top 0.4
 }
 
 # ------------------------------------------------------------------------------
@@ -332,7 +322,7 @@ foreach {name k} {MP4 8 MP3 6} {
 dict lappend bus_reach EN -0.8
 dict for {net y} $bus {
     set reach [lsort -real [dict get $bus_reach $net]]
-    hline m2 $y [expr {[lindex $reach 0] - 0.3}] [expr {[lindex $reach end] + 0.3}] 0.5
+    hbar m2 $y [expr {[lindex $reach 0] - 0.3}] [expr {[lindex $reach end] + 0.3}] 0.5
 }
 
 # ------------------------------------------------------------------------------
