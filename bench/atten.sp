@@ -14,7 +14,8 @@ Eskarn attenuator two-port bench
 * ------------------------------------------------------------------------------
 * Attenuator with its drivers
 * ------------------------------------------------------------------------------
-Xatt rfin rfout att1 att2 att3 att4 att5 vdd vss vssa vssb vssc attenuator
+* EN on the supply, so the pins set the state
+Xatt rfin rfout att1 att2 att3 att4 att5 vdd vdd vss vssa vssb vssc attenuator
 Xpkg supply vdd vss vssa vssb vssc 0 package
 Xctl att1 att2 att3 att4 att5 controls
 Vsup supply 0 {vdd}

@@ -6,13 +6,15 @@
 * Attenuator with its switch drivers
 * ------------------------------------------------------------------------------
 * One wiring for the chain and for the attenuator's own bench. Section 1 is at
-* RFIN, and driver 1 also switches the state-0 bypass.
-.subckt attenuator RFIN OUT ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB VSSC
-Xdrv1 ATT1 s1 p1 VDD VSS sw_driver
-Xdrv2 ATT2 s2 p2 VDD VSS sw_driver
-Xdrv3 ATT3 s3 p3 VDD VSS sw_driver
-Xdrv4 ATT4 s4 p4 VDD VSS sw_driver
-Xdrv5 ATT5 s5 p5 VDD VSS sw_driver
+* RFIN, and driver 1 also switches the state-0 bypass. EN low makes every
+* driver insert its section whatever its pin says, so the receiver sits in
+* state 5 while it is off.
+.subckt attenuator RFIN OUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC
+Xdrv1 ATT1 EN s1 p1 VDD VSS sw_driver
+Xdrv2 ATT2 EN s2 p2 VDD VSS sw_driver
+Xdrv3 ATT3 EN s3 p3 VDD VSS sw_driver
+Xdrv4 ATT4 EN s4 p4 VDD VSS sw_driver
+Xdrv5 ATT5 EN s5 p5 VDD VSS sw_driver
 Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSSC VSS VDD pwin dna dnb atten
 
 * Isolated well junctions
@@ -153,6 +155,6 @@ Xw_buf  RFOUT VSS                                 wires_buffer
 * Receive front end
 * ------------------------------------------------------------------------------
 .subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC VSSRF
-Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 VDD VSS VSSA VSSB VSSC attenuator
+Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC attenuator
 Xamp attout RFOUT EN VDD VSS VSSRF amplifier
 .ends eskarn

@@ -17,7 +17,8 @@ Eskarn model bench: attenuator alone
 * ------------------------------------------------------------------------------
 * Attenuator with its drivers
 * ------------------------------------------------------------------------------
-Xatt rfin out att1 att2 att3 att4 att5 vdd vss vssa vssb vssc attenuator
+* EN on the supply, so the pins set the state
+Xatt rfin out att1 att2 att3 att4 att5 vdd vdd vss vssa vssb vssc attenuator
 Xpkg supply vdd spare vssa vssb vssc 0 package
 Xctl att1 att2 att3 att4 att5 controls
 Vsup supply 0 {vdd}
