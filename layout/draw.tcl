@@ -95,6 +95,35 @@ proc turned_device {name type x y turn args} {
     select clear
 }
 
+# Via area of any size with both metals grown round it
+proc via {cut x1 y1 x2 y2} {
+    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut]
+    foreach metal $metals {
+        rect $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+# Tap line on its centre line, with metal1 over the whole length.
+# Each end runs on by half a width, so two lines meet in a full corner.
+proc tap_line {x1 y1 x2 y2 {diffusion psd}} {
+    set contact [dict get {psd psc nsd nsc} $diffusion]
+    set half 0.085
+    if {$y1 == $y2} {
+        set box [list [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]]
+        set cut [list [expr {$x1 + 0.3}] [expr {$y1 - $half}] [expr {$x2 - 0.3}] [expr {$y1 + $half}]]
+    } else {
+        set box [list [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]]
+        set cut [list [expr {$x1 - $half}] [expr {$y1 + 0.3}] [expr {$x1 + $half}] [expr {$y2 - 0.3}]]
+    }
+    rect $diffusion {*}$box
+    rect li  {*}$box
+    rect $contact {*}$cut
+    rect mcon {*}$cut
+    lassign $box left bottom right top
+    rect m1 [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
+}
+
 # ------------------------------------------------------------------------------
 # Isolated wells
 # ------------------------------------------------------------------------------

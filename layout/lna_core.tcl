@@ -13,41 +13,12 @@ load lna_core
 
 source layout/draw.tcl
 
-# Via area of any size with both metals grown round it
-proc via {cut x1 y1 x2 y2} {
-    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut]
-    foreach metal $metals {
-        rect $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    rect $cut $x1 $y1 $x2 $y2
-}
-
 # Stack from metal1 up to the given metal, centred on x y
 proc stack {x y top} {
     set cuts [dict get {m3 {via1 via2} m4 {via1 via2 via3}} $top]
     foreach cut $cuts {
         via $cut [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
-}
-
-# Tap line on its centre line, with metal1 over the whole length.
-# Each end runs on by half a width, so two lines meet in a full corner.
-proc tap_line {x1 y1 x2 y2 {diffusion psd}} {
-    set contact [dict get {psd psc nsd nsc} $diffusion]
-    set half 0.085
-    if {$y1 == $y2} {
-        set box [list [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]]
-        set cut [list [expr {$x1 + 0.3}] [expr {$y1 - $half}] [expr {$x2 - 0.3}] [expr {$y1 + $half}]]
-    } else {
-        set box [list [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]]
-        set cut [list [expr {$x1 - $half}] [expr {$y1 + 0.3}] [expr {$x1 + $half}] [expr {$y2 - 0.3}]]
-    }
-    rect $diffusion {*}$box
-    rect li  {*}$box
-    rect $contact {*}$cut
-    rect mcon {*}$cut
-    lassign $box left bottom right top
-    rect m1 [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
 }
 
 # Closed ring of tap lines through the corners x1 y1 and x2 y2
@@ -420,6 +391,10 @@ pin IBIAS m2 [expr {$x_r1 + 1.0}] $y_ibias
 pin VDD   m3 [expr {$x_right + 2.0}] $y_r2_vdd
 pin VSS   m1 [expr {-$x_sub + 0.12}] $y_m1
 pin DNW   m2 [expr {$x_r4 - 2.0}] $y_dnw_run
+
+# M1's gate and drain, named for the receive-off probes
+net_label GATE m2 0.0 [expr {$y_m1 + 3.0}]
+net_label CASC m3 0.0 [expr {$y_m1 + 0.7}]
 
 select top cell
 file mkdir build/layout
