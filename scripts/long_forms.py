@@ -20,15 +20,18 @@ LONG = {
     "compress": ["first_dbm=-34", "levels=16", "dwell=10n", "max_step=4p"],
     "function": ["first_edge=30n", "bypass_dwell=25n", "dwell=25n", "max_step=4p"],
     "model":    ["first_dbm=-32", "levels=14", "dwell=10n", "max_step=4p"],
+    "protect":  ["dwell=40n", "max_step=4p"],
 }
 
 FIGURES = {
     "compress": ["p1db_dbm", "gain_db"],
     "function": ["gain_db"] + [f"state{state}_gain_db" for state in range(1, 6)],
     "model":    ["s21_error_db", "iip3_dbm", "vsat_v", "amplifier_p1db_dbm"],
+    "protect":  ["vgs_peak_10dbm_v", "vgd_peak_10dbm_v", "vgs_peak_16dbm_v", "vgd_peak_16dbm_v",
+                 "vdd_current_10dbm_ma", "vdd_current_16dbm_ma"],
 }
 
-LOGS = {"compress": "post.log", "function": "post.log", "model": "command.log"}
+LOGS = {"compress": "post.log", "function": "post.log", "model": "command.log", "protect": "run.log"}
 
 SHAPES = {
     "compress": ("16 levels of 10 ns from -34 dBm, 4 ps steps, 160 ns",
@@ -37,6 +40,8 @@ SHAPES = {
                  "state 0 for 8 ns, state 1 for 22 ns, each later state for 16 ns, 8 ps steps, 94 ns"),
     "model":    ("amplifier's tone in 14 levels of 10 ns from -32 dBm, 4 ps steps, 140 ns",
                  "amplifier's tone in 13 levels of 6 ns from -32 dBm, 8 ps steps, 78 ns"),
+    "protect":  ("+10 and +16 dBm for 40 ns each, 4 ps steps, 80 ns",
+                 "+10 and +16 dBm for 10 ns each, 8 ps steps, 20 ns"),
 }
 
 
@@ -98,7 +103,7 @@ def main(argv=None):
     if failed:
         raise SystemExit(f"long_forms: signoff sim failed for {', '.join(failed)}; see {args.out}")
 
-    print("Each shortened transient keeps its method and is read by the same budget code. The forms are as follows.")
+    print("Each shortened transient keeps its method and is read by the same code. The forms are as follows.")
     print()
     print("| Bench | Long form | Short form |")
     print("|---|---|---|")
