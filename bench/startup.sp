@@ -4,10 +4,13 @@ Eskarn startup bench
 * ==============================================================================
 
 * VDD and EN ramp together. Three currents are compared at 12 us against 40 us
-* (the supply, M1 through the VSSRF pin and the buffer's follower), each with its
-* own final value, and the worst is printed. A reference that never starts would
-* read the same small current twice, so no figure is printed when the final
-* supply current is below half its 13.3 mA budget, and the run fails.
+* (the supply, M1 through the VSSRF pin, and the supply less M1, which is the
+* buffer's follower and the bias), each with its own final value, and the
+* worst is printed. The follower is read as that difference because the
+* extracted buffer has no device named M1 to probe. A reference that never
+* starts would read the same small current twice, so no figure is printed
+* when the final supply current is below half its 13.3 mA budget, and the run
+* fails.
 
 .param state=0
 .include $ROOT/bench/fixture.spice
@@ -34,27 +37,27 @@ Rload   rfout vss 50
 .option method=trap
 
 .control
-save i(vsup) i(vlna) @m.xdut.xamp.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vsup) i(vlna)
 tran 10n 40u 0 5n
 
 let supply = -i(vsup)
 let lna = i(vlna)
-let follower = @m.xdut.xamp.xbuf.xm1.msky130_fd_pr__nfet_01v8[id]
+let buffer = supply - lna
 
 meas tran supply_early find supply at=12u
 meas tran supply_final find supply at=40u
 meas tran lna_early find lna at=12u
 meas tran lna_final find lna at=40u
-meas tran follower_early find follower at=12u
-meas tran follower_final find follower at=40u
+meas tran buffer_early find buffer at=12u
+meas tran buffer_final find buffer at=40u
 
 let supply_error = 100 * abs(supply_early - supply_final) / supply_final
 let lna_error = 100 * abs(lna_early - lna_final) / lna_final
-let follower_error = 100 * abs(follower_early - follower_final) / follower_final
-let settle_error_pct = max(max(supply_error, lna_error), follower_error)
+let buffer_error = 100 * abs(buffer_early - buffer_final) / buffer_final
+let settle_error_pct = max(max(supply_error, lna_error), buffer_error)
 echo "supply_error_pct = $&supply_error"
 echo "lna_error_pct = $&lna_error"
-echo "follower_error_pct = $&follower_error"
+echo "buffer_error_pct = $&buffer_error"
 
 if supply_final < 6.65m
   echo "startup: final supply current $&supply_final A is below half its budget"
