@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
 .PHONY: all deps netlists layout model layout-png sim test unit signoff pending target grounds crossings \
-        touchstone plots model-records strong-input powerdown long-forms datasheet clean
+        touchstone plots model-records strong-input powerdown protect long-forms datasheet clean
 
 all: netlists layout model
 
@@ -250,6 +250,43 @@ powerdown: deps netlists layout
 	    --rows disabled_na,disabled_early_na,enabled_ma || exit 1; \
 	} > $(POWER_NOTE).new && mv $(POWER_NOTE).new $(POWER_NOTE)
 	@cat $(POWER_NOTE)
+
+# ------------------------------------------------------------------------------
+# Receive-off records
+# ------------------------------------------------------------------------------
+# The protect bench with the pins at state 0 and at state 5, and receive_off,
+# at the four corners. The +16 dBm peaks and the supply currents are judged by
+# no row, so the note reads the printed figures of every run.
+
+PROTECT_NOTE    := doc/notes/protect.md
+PROTECT_FIGURES := vgs_peak_10dbm_v,vgd_peak_10dbm_v,vgs_peak_16dbm_v,vgd_peak_16dbm_v,vdd_current_10dbm_ma,vdd_current_16dbm_ma
+
+protect: deps netlists layout
+	@mkdir -p build/protect
+	@for state in 0 5; do \
+	  signoff sim signoff/eskarn.toml protect --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	    --at state=$$state --out build/protect/state$$state > build/protect/state$$state.log || true; \
+	done
+	@signoff sim signoff/eskarn.toml receive_off --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/protect/receive_off > build/protect/receive_off.log || true
+	@{ echo "# Receive-off records"; echo; \
+	  echo "Written by \`make protect\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` of the protect and receive_off"; \
+	  echo "benches at the four corners, with every cell from its extraction. EN is low. The protect"; \
+	  echo "bench steps a 2.45 GHz tone from +10 to +16 dBm available at RFIN, and each peak is the"; \
+	  echo "largest magnitude of M1's gate-to-source or gate-to-drain voltage over the last 8 periods"; \
+	  echo "of its level, beside the supply current averaged over the same periods. A miss of a"; \
+	  echo "row's limit is marked, and the +16 dBm figures and the currents are judged by no row."; \
+	  for state in 0 5; do \
+	    echo; echo "## Pins at state $$state"; echo; \
+	    $(PYTHON) scripts/sweep_note.py build/protect/state$$state.log --printed protect \
+	      --limits signoff/eskarn.toml --rows $(PROTECT_FIGURES) || exit 1; \
+	  done; \
+	  echo; echo "## Gain to the LNA input, pins at state 0 against state 5"; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/protect/receive_off.log --printed receive_off \
+	    --limits signoff/eskarn.toml --rows off_gain_state0_db,off_gain_state5_db,off_error_db || exit 1; \
+	} > $(PROTECT_NOTE).new && mv $(PROTECT_NOTE).new $(PROTECT_NOTE)
+	@cat $(PROTECT_NOTE)
 
 # ------------------------------------------------------------------------------
 # Long forms of the shortened transients
