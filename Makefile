@@ -8,7 +8,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS   := bias lna_core atten
+LAYOUTS   := bias lna_core atten buffer sw_driver
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 PYTHON_EXE ?= python3
@@ -72,7 +72,7 @@ build/layout/%.gds: layout/%.tcl
 
 # the attenuator's script draws from the section table
 build/layout/atten.gds: xschem/atten_values.json layout/draw.tcl
-build/layout/bias.gds build/layout/lna_core.gds: layout/draw.tcl
+build/layout/bias.gds build/layout/lna_core.gds build/layout/buffer.gds build/layout/sw_driver.gds: layout/draw.tcl
 
 doc/layout_%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
@@ -108,7 +108,7 @@ grounds: deps netlists layout
 	@{ echo "# Ground inductance sweep"; echo; \
 	  echo "Written by \`make grounds\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the sparam and steps benches at the four corners,"; \
-	  echo "with atten, lna_core and bias from their extraction."; \
+	  echo "with every cell from its extraction."; \
 	  echo "Each ground bond is swept alone from 0 to 0.5 nH with the others at the benches' package"; \
 	  echo "(VSS 0.1 nH, VSSA, VSSB and VSSC 0.3 nH each). Each cell is the worst over the six states;"; \
 	  echo "a miss of the specification's limit is marked."; \
@@ -134,8 +134,8 @@ crossings: deps netlists layout
 	  --out build/crossings > build/crossings.log || true
 	@{ echo "# Crossings of the ranges"; echo; \
 	  echo "Written by \`make crossings\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
-	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/crossings.toml\`, with atten, lna_core and"; \
-	  echo "bias from their extraction. Each block's shortest bench"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/crossings.toml\`, with every cell from"; \
+	  echo "its extraction. Each block's shortest bench"; \
 	  echo "ran once: steps for the attenuator and its drivers, noise for the LNA core, compress for"; \
 	  echo "the buffer and startup for the bias. ss_cold_low_rc is ss at 1.62 V and -40 C with low"; \
 	  echo "resistors and capacitors; ff_hot_high_rc is ff at 1.62 V and 85 C with high ones. A miss"; \
@@ -222,7 +222,7 @@ strong-input: deps netlists layout
 	@{ echo "# Strong input"; echo; \
 	  echo "Written by \`make strong-input\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the strong_input bench in state 5 at the four"; \
-	  echo "corners, with atten, lna_core and bias from their extraction. The bench is the compress"; \
+	  echo "corners, with every cell from its extraction. The bench is the compress"; \
 	  echo "bench's stepped tone, 1 dB every 10 ns from -6 to +16 dBm available at RFIN. p1db_dbm is"; \
 	  echo "the available input power at which the gain first falls 1 dB below gain_db, the mean of"; \
 	  echo "the two lowest steps. The rfin columns are the extremes of RFIN's voltage over the"; \
@@ -241,7 +241,7 @@ powerdown: deps netlists layout
 	@{ echo "# Power-down current"; echo; \
 	  echo "Written by \`make powerdown\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the powerdown bench in state 0 at the four"; \
-	  echo "corners, with atten, lna_core and bias from their extraction. The supply ramps to the"; \
+	  echo "corners, with every cell from its extraction. The supply ramps to the"; \
 	  echo "corner's VDD in 1 us with EN low, and the supply current is averaged in a transient"; \
 	  echo "over 0.4 to 0.5 s (disabled_early_na) and 0.9 to 1 s (disabled_na). EN then rises,"; \
 	  echo "and enabled_ma is the average 0.1 to 0.2 ms later. No row of the specification covers"; \
@@ -301,8 +301,8 @@ long-forms: deps netlists layout model
 	@mkdir -p build/long-forms
 	@{ echo "# Long forms of the transient benches"; echo; \
 	  echo "Written by \`make long-forms\` through scripts/long_forms.py, at commit $$(git describe --always --dirty)"; \
-	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` at $(LONG_CORNER), with atten,"; \
-	  echo "lna_core and bias from their extraction, one core a run."; echo; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` at $(LONG_CORNER), with every"; \
+	  echo "cell from its extraction, one core a run."; echo; \
 	  $(PYTHON) scripts/long_forms.py --corner $(LONG_CORNER) --jobs $(JOBS) --out build/long-forms || exit 1; \
 	} > $(LONG_NOTE).new && mv $(LONG_NOTE).new $(LONG_NOTE)
 	@cat $(LONG_NOTE)

@@ -6,7 +6,6 @@
 * Device under test
 * ------------------------------------------------------------------------------
 .include $ROOT/spice/inductors.spice
-.include $ROOT/spice/wireloads.spice
 .include $ROOT/spice/eskarn.spice
 
 * ------------------------------------------------------------------------------

@@ -88,7 +88,7 @@ def command_touchstone(args):
         "Eskarn receive front end, whole chain from RFIN (port 1) to RFOUT (port 2), 50 ohm",
         "port 2 is referred to VSS, the return of the mixer on the same die",
         f"corner {args.corner}, state {args.state}, bench {args.bench}, commit {args.commit}",
-        "atten, lna_core and bias from their extracted layouts, buffer and sw_driver from their schematics",
+        "all five cells (atten, sw_driver, bias, lna_core, buffer) from their extracted layouts",
     ]
     sparam.write_touchstone(network, args.out, comments)
     print(f"wrote {args.out}")

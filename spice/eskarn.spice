@@ -29,7 +29,6 @@ XDpwc  VSSC dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=156.0  perim=8
 XDdna  VSS  dna  sky130_fd_pr__model__parasitic__diode_ps2dn area=935.8  perim=324.1
 XDdnb  VSS  dnb  sky130_fd_pr__model__parasitic__diode_ps2dn area=1323.4 perim=482.6
 
-Xw_drv ATT1 ATT2 ATT3 ATT4 ATT5 VSS             wires_sw_driver
 .ends attenuator
 
 * ------------------------------------------------------------------------------
@@ -143,11 +142,6 @@ XCdamp57 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdamp58 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdamp59 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdamp60 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads, one group a block
-* ------------------------------------------------------------------------------
-Xw_buf  RFOUT VSS                                 wires_buffer
 
 .ends amplifier
 
