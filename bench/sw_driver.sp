@@ -58,7 +58,7 @@ Xm_shunt1_out   vss gate_shunt1_out   vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2
 + ad=2.9   as=4.35  pd=21.16 ps=31.74
 
 .control
-save v(ser) v(shu)
+save v(en) v(ser) v(shu)
 tran 5p $&stop 0 10p
 
 * thresholds and edge times
@@ -80,6 +80,13 @@ meas tran ser_fall_en trig v(ser) val=$&high td=$&t_en_fall fall=1 targ v(ser) v
 meas tran shu_rise_en trig v(shu) val=$&low  td=$&t_en_fall rise=1 targ v(shu) val=$&high td=$&t_en_fall rise=1
 meas tran ser_rise_en trig v(ser) val=$&low  td=$&t_en_rise rise=1 targ v(ser) val=$&high td=$&t_en_rise rise=1
 meas tran shu_fall_en trig v(shu) val=$&high td=$&t_en_rise fall=1 targ v(shu) val=$&low  td=$&t_en_rise fall=1
+
+* delays from EN's mid-point, for the datasheet's EN edges
+let middle = 0.5 * supply
+meas tran en_fall_ser trig v(en) val=$&middle td=$&t_en_fall fall=1 targ v(ser) val=$&middle td=$&t_en_fall fall=1
+meas tran en_fall_shu trig v(en) val=$&middle td=$&t_en_fall fall=1 targ v(shu) val=$&middle td=$&t_en_fall rise=1
+meas tran en_rise_ser trig v(en) val=$&middle td=$&t_en_rise rise=1 targ v(ser) val=$&middle td=$&t_en_rise rise=1
+meas tran en_rise_shu trig v(en) val=$&middle td=$&t_en_rise rise=1 targ v(shu) val=$&middle td=$&t_en_rise fall=1
 
 * levels at the end of each code
 let t_10 = 1 * dwell_time - 1n
@@ -106,6 +113,8 @@ let ser_rise_en_ns = ser_rise_en * 1e9
 let shu_fall_en_ns = shu_fall_en * 1e9
 compose edges values $&ser_fall_in_ns $&shu_rise_in_ns $&ser_rise_in_ns $&shu_fall_in_ns $&ser_fall_en_ns $&shu_rise_en_ns $&ser_rise_en_ns $&shu_fall_en_ns
 let edge_ns = vecmax(edges)
+compose delays values $&en_fall_ser $&en_fall_shu $&en_rise_ser $&en_rise_shu
+let en_delay_ns = vecmax(delays) * 1e9
 
 echo "ser_fall_in_ns = $&ser_fall_in_ns"
 echo "shu_rise_in_ns = $&shu_rise_in_ns"
@@ -116,5 +125,6 @@ echo "shu_rise_en_ns = $&shu_rise_en_ns"
 echo "ser_rise_en_ns = $&ser_rise_en_ns"
 echo "shu_fall_en_ns = $&shu_fall_en_ns"
 echo "edge_ns = $&edge_ns"
+echo "en_delay_ns = $&en_delay_ns"
 .endc
 .end
