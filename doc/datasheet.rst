@@ -13,7 +13,7 @@ LNA through a replica of its input device, so gm and the real part of the input
 impedance hold over temperature. Every switch of the attenuator and the LNA's
 input pair sit in isolated p-wells over deep n-wells, so no signal junction
 rests on the substrate and every row holds over the package's ground range
-(section 7). Every block is built from the kit's devices (nfet_01v8,
+(section 8). Every block is built from the kit's devices (nfet_01v8,
 pfet_01v8, res_generic_po, res_high_po and cap_mim_m3_1). Lg (5.1 nH), Ls
 (0.2 nH) and Ld (3.2 nH) are lumped inductors with a Q of 10 at 2.45 GHz,
 placed outside the drawn core and attached in every simulation.
@@ -59,8 +59,9 @@ table, section 3, finding D1, on the schematic). The states are listed below.
      - ATT1 to ATT5
      - all five sections inserted
 
-Only thermometer codes are defined. With EN high the bias runs, and with EN low
-every bias current is off while the attenuator still follows its pins.
+Only thermometer codes are defined. With EN high the bias runs and the pins set
+the state. With EN low every bias current is off and every driver inserts its
+section whatever its pin says, so the IP sits in state 5 (section 6).
 
 2 Pins
 ======
@@ -88,7 +89,8 @@ The top cell ``eskarn`` has the pins below.
        inserted sections
    * - EN
      - in
-     - high enables the bias; low powers every current down
+     - high enables the bias and lets ATT1..ATT5 set the state; low powers
+       every current down and inserts every section (receive off, section 6)
    * - VDD
      - supply
      - 1.8 V supply
@@ -120,7 +122,7 @@ Each ground pin must have its own bonds to the package ground, and VSSRF must
 never be joined to VSS on the chip. RFIN is referred to the board ground and
 RFOUT to VSS, since the mixer is on the same die. Every testbench uses the
 bond inductances below, and the last column gives the range over which the
-package configuration (section 7) holds every row that it checks at tt,
+package configuration (section 8) holds every row that it checks at tt,
 ss_hot and ff_cold.
 
 .. list-table::
@@ -182,7 +184,7 @@ the four corners of section 5.
      - VSS
      - V
    * - RF input power at RFIN
-     - below the 1 dB compression point of the state in use (sections 5 and 6)
+     - below the 1 dB compression point of the state in use (sections 5 and 7)
      - dBm
 
 The testbenches drive the control pins and EN to VDD or VSS through 100 ohm,
@@ -217,9 +219,10 @@ The project's own runs add the limits below.
    * - RF input power at RFIN
      - not characterised; in state 5 RFIN swings within -1.07 to +1.09 V at
        +10 dBm and reaches -1.77 to +2.14 V at +16 dBm, beyond the models'
-       1.95 V at two corners (section 6); state 0 was run up to -8 dBm
-       only, and states 1 to 4 not at all. With EN low the pins still set
-       the attenuator, so a strong input in state 0 reaches M1's gate
+       1.95 V at two corners (section 7); with EN high, state 0 was run up
+       to -8 dBm only, and states 1 to 4 not at all. With EN low the IP
+       sits in state 5 whatever the pins say, and M1's gate oxide stays
+       within 1.95 V up to +16 dBm (section 6)
    * - Control pins and EN
      - simulated between VSS and VDD only
    * - ESD
@@ -436,10 +439,10 @@ schematics.
 
 .. electrical-characteristics: end
 
-The block above is filled from the release run of section 13, by
+The block above is filled from the release run of section 14, by
 ``make datasheet``.
 
-6 Strong-input limit
+7 Strong-input limit
 ====================
 
 The attenuator protects the LNA from strong inputs, and its own limit is the
@@ -490,10 +493,10 @@ near -0.8 to -1.0 V and the limit was +8.56 dBm at ss_hot. Between +10 and
 (section 4.2) at ss_hot and ss_cold, so the figures at the top of the sweep are
 extrapolations of the models. States 1 to 4 were not run at these levels.
 
-7 Package range
+8 Package range
 ===============
 
-7.1 Package configuration
+8.1 Package configuration
 -------------------------
 
 The package is a range, not a point. signoff/package.toml runs the sparam and
@@ -633,7 +636,7 @@ and a miss of the limit is marked.
 The package table is filled from the same run as section 5, by ``make
 datasheet``.
 
-7.2 Ground-inductance sweep
+8.2 Ground-inductance sweep
 ---------------------------
 
 The sparam and steps testbenches were also run with each ground bond swept
@@ -683,7 +686,7 @@ Before the switches moved into isolated wells, the same sweep met every row
 only with VSS from 0.1 to 0.2 nH and VSSB from 0.2 to 0.4 nH, at tt and
 ff_cold (design review table, section 5, findings E1 to E3).
 
-8 Crossings of the ranges
+9 Crossings of the ranges
 =========================
 
 Each block's shortest testbench was run once at the crossings of the
@@ -730,8 +733,8 @@ limit.
      - at most 5
      - %
 
-9 Power-down current
-====================
+10 Power-down current
+=====================
 
 The powerdown testbench ramps VDD to the corner's supply in 1 us with EN low
 and averages the supply current in a transient over 0.4 to 0.5 s and over 0.9
@@ -771,7 +774,7 @@ matches the 25.53 mW of the power row at 1.8 V, and at the three corners that
 ran the reference starts when EN rises after the supply.
 No row of the specification covers the power-down current.
 
-10 Start-up
+11 Start-up
 ===========
 
 The startup testbench ramps VDD and EN together over 10 us and compares three
@@ -781,9 +784,9 @@ the three errors, and it prints no figure when the final supply current is
 below half of its 13.3 mA budget, so a reference that never starts fails. In
 the run of section 5 (extracted core) the error stays far below the
 specification's limit of 5 % at every corner (row ``bias_settle_pct``). Raising EN
-after the supply is up also starts the reference, as section 9 shows.
+after the supply is up also starts the reference, as section 10 shows.
 
-11 Typical curves
+12 Typical curves
 =================
 
 The curves below are drawn by ``make plots`` from testbench runs of the chain
@@ -832,10 +835,10 @@ pictures are drawn from the GDS of each drawn cell by ``make layout-png``.
 
    Layout of bias.
 
-12 Behavioural model
+13 Behavioural model
 ====================
 
-12.1 Structure
+13.1 Structure
 --------------
 
 The behavioural model (model/eskarn.va, compiled by OpenVAF) holds two
@@ -861,8 +864,8 @@ whole package missed this loop by 0.74 dB of S21 in state 0 at tt (design
 review table, finding V1, and the note Model blocks that share VSS). The state
 is an instance parameter, since the model is continuous in time. Every complex
 value is exact at 2.45 GHz and holds only near it, so the model serves the
-band and not the wideband curves of section 11. The model's attenuator is
-linear and leaves out the junction clamp of section 6, and the VDD coupling
+band and not the wideband curves of section 12. The model's attenuator is
+linear and leaves out the junction clamp of section 7, and the VDD coupling
 between the blocks, which moves S21 by 0.015 dB at tt, is left out too.
 
 The subcircuit ``eskarn_model`` (RFIN, RFOUT, VSS, REF, parameter state) of
@@ -872,7 +875,7 @@ subcircuit, bonds VSS to the board (0.1 nH in the testbenches) and returns
 RFOUT's load to VSS. REF is the board ground, which the bonds of VSSA, VSSB and
 VSSRF reach inside the blocks' figures.
 
-12.2 Parameters
+13.2 Parameters
 ---------------
 
 The model testbench (``model``) takes the parameters at each corner from
@@ -903,7 +906,7 @@ corner and prints the S21 difference in each state. It also prints the
 stretch row's IIP3 from a two-tone run of the model at 2.445 and 2.455 GHz
 (-30 dBm a tone), and the model's noise figure and P1dB for comparison.
 
-12.3 Agreement with the transistors
+13.3 Agreement with the transistors
 -----------------------------------
 
 The model's figures at each corner are given below, with the chain's figures of
@@ -951,7 +954,7 @@ P1dB are the rows nf_db and p1db_dbm of the same run (extracted core).
 
 .. model-agreement: end
 
-12.4 Records from the model
+13.4 Records from the model
 ---------------------------
 
 The records below are too long for CI and come from the model alone, with each
@@ -961,7 +964,7 @@ only in generated plots). The stepped tone runs
 from -40 to +10 dBm at RFIN in state 0, and the two-tone sweep from -40 to
 -10 dBm a tone. The intercept comes from lines of slope 1 and 3 through the
 levels from -40 to -25 dBm. The model's attenuator is linear, so the model
-leaves out the line's junctions and the strong-input limit of section 6 in
+leaves out the line's junctions and the strong-input limit of section 7 in
 state 5.
 
 .. list-table::
@@ -1006,10 +1009,10 @@ state 5.
    Tones and third-order products of the two-tone sweep in state 0, from the
    model (``make model-records`` at commit 94e3ca4).
 
-13 Sign-off
+14 Sign-off
 ===========
 
-The tables of sections 5, 7.1 and 12.3 come from the clean-clone CI run of
+The tables of sections 5, 8.1 and 13.3 come from the clean-clone CI run of
 commit 979438d, 2026-12-24 (``bash .ci/run`` with an empty HOME on 8 cores and nothing
 else running), which took 10 min 59 s of wall time. Its ``make test`` ran
 ``signoff run`` on every configuration in signoff/, two at a time, with the

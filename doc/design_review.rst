@@ -96,7 +96,7 @@ or test of this project that covers it. No limit was eased for any of them.
      - moderate
      - The datasheet states the attenuator's input limit.
      - ``strong_input`` bench in state 5 at every corner (``make
-       strong-input``); datasheet, section 6
+       strong-input``); datasheet, section 7
 
 2 Cases from the second review
 ==============================
@@ -419,3 +419,85 @@ pads, gave five cases. Each held and changed the plan before it was built.
      - Only thermometer codes are defined, and the datasheet gives no figure
        for another code.
      - the pin table of doc/datasheet.rst and of the README
+
+7 Cases from the review of revision 4 and the receive path
+==========================================================
+
+Revision 4 of the front end and the first plan of the differential receive
+path were read by hand and checked against the CI run of the package range.
+Each case changed a plan, and no limit was eased. None of them is built yet,
+and each part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With the LO held, .noise at the IF sees no noise from the source,
+       attenuator, balun or LNA, so the path's estimate reads about 2.1 dB
+       where it has 4.4 to 5.1 dB.
+     - serious
+     - A two-part double-sideband estimate: the RF part from .noise at
+       2.45 GHz, the mixer's part at the IF, added by Friis.
+     - not built yet (``receive_path`` in signoff/pending)
+   * - X2
+     - A rail-to-rail LO centred on VDD/2 crosses near 0.81 V at 1.62 V,
+       which starves the transconductor and tail.
+     - serious
+     - A CML LO buffer that puts the crossing at 1.1 to 1.3 V at every
+       corner.
+     - not built yet (``receive_path``)
+   * - X3
+     - A balun sized for 50 ohm in misses RFIN's match, since the
+       attenuator's state-0 output is 28.1 - j25.9 ohm at tt.
+     - serious
+     - The balun is sized from the attenuator's simulated output, and the
+       budgets carry 1 dB of balun loss.
+     - not built yet (``receive_path``)
+   * - X4
+     - A 10 MHz IF period makes the path's transients exceed CI's time.
+     - serious
+     - A 20 MHz IF in CI, short compression windows and a simulated-time
+       budget for each bench.
+     - not built yet (``receive_path``)
+   * - X5
+     - The fixture has no VSSRF bond, which the path's common mode needs.
+     - moderate
+     - The fixture gains bond_vssrf, with its range.
+     - not built yet (``receive_path``)
+   * - X6
+     - Slow, hot transistors with low passives and light returns take the
+       total to 27.5 dB, a crossing that no configuration runs.
+     - serious
+     - Crossings at both temperature ends and both ends of the returns'
+       range, and sections resized for the ratio of switch to arm
+       resistance.
+     - not built yet (``crossings_x6``)
+   * - X7
+     - A listed macro hides its leaves' layouts from the model's block runs
+       and from the layout faults.
+     - serious
+     - Block runs from the same extraction as the chain, and the macro's
+       GDS built from the leaves'.
+     - not built yet (``eskarn_core``)
+   * - X8
+     - One ESD diode to VSS at RFIN would conduct about 19 mA peak at
+       +10 dBm in the receive-off state at ss_hot.
+     - serious
+     - The pin table states the ESD that RFIN tolerates, and the
+       strong-input and protect records are repeated with a kit diode
+       string.
+     - not built yet (``rfin_esd``)
+   * - X9 to X14
+     - The model's one tanh under-states the chain's IIP3 by 1.3 to 5.4 dB,
+       and a fit to the chain's own two-tone would be a check that cannot
+       fail.
+     - serious
+     - A third-order shaping inside the limiter, fitted on the amplifier
+       alone and checked against a two-tone of the chain at another level.
+     - not built yet (``model_distortion``)

@@ -8,13 +8,18 @@ replica of its input device, so gm and the real part of the input impedance hold
 over temperature. Every switch of the attenuator and the LNA's input pair sit in
 isolated p-wells over deep n-wells, so no signal junction rests on the substrate
 and the chain holds its rows over the package's whole ground range. Every block
-is transistors on the kit's devices. Lg, Ls and Ld are lumped inductors with a
-Q of 10, placed outside the core. The datasheet is doc/datasheet.rst.
+is transistors on the kit's devices, and all five cells are drawn. With EN low
+the IP is off: every bias current stops and the drivers insert all five
+sections whatever the pins say, so a transmitter that shares the antenna reaches
+M1's gate 30 dB down. Lg, Ls and Ld are lumped inductors with a Q of 10, placed
+outside the core. The datasheet is doc/datasheet.rst.
 
 ```
-           ATT1..ATT5                    EN
-               |                          |
-        +------v------+             +-----v------+
+           ATT1..ATT5    EN
+               |          |
+               |    +-----+---------------+
+               |    |                     |
+        +------v----v-+             +-----v------+
         | sw_driver x5|             |    bias    |  constant gm, start-up
         +------+------+             +--+------+--+
                | S, P                  | ILNA | IBUF
@@ -42,7 +47,7 @@ The top cell `eskarn` (spice/eskarn.spice) has the pins below.
 | RFIN | in | 50 ohm antenna port, DC tied to VSSA inside |
 | RFOUT | out | 50 ohm output to the mixer, AC coupled |
 | ATT1..ATT5 | in | attenuator control, thermometer code; ATTk high inserts section k, counted from RFIN; only thermometer codes are defined |
-| EN | in | high enables the bias; low powers every current down |
+| EN | in | high enables the bias and lets the pins set the state; low powers every current down and inserts every section (receive off) |
 | VDD | supply | 1.8 V, 1.62 to 1.98 V |
 | VSS | supply | ground of the bias, drivers, LNA and buffer, the return of the mixer that RFOUT drives, and the only substrate tap |
 | VSSA | supply | return of the shunt arms and isolated wells of sections 1 and 2, placed beside RFIN |
@@ -138,7 +143,7 @@ The project needs the tools below, on PATH.
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | xschem | netlists the leaf cells with the kit's xschemrc |
-| Magic | draws atten, lna_core and bias from their scripts in layout/ |
+| Magic | draws the five cells from their scripts in layout/ |
 | ngspice 45 | every bench |
 | OpenVAF | compiles the Verilog-A model (model/eskarn.va) for ngspice |
 | sky130A under PDK_ROOT | models, device generators and xschem symbols |
@@ -173,7 +178,8 @@ The targets below run outside CI, and each writes its record.
 | `make model-records` | the model bench at every corner, then the model's full compression curve and a two-tone sweep into doc/plots/ and doc/notes/model-records.md |
 | `make strong-input` | the chain's compression at RFIN in state 5, at the four corners, into doc/notes/strong-input.md |
 | `make powerdown` | the supply current with EN low and with EN high, at the four corners, into doc/notes/powerdown.md |
-| `make long-forms` | the shortened transient benches (compress, function, model) against their long forms at tt, into doc/notes/long-forms.md |
+| `make protect` | the receive-off mode at the four corners: M1's oxide peaks and the supply current at +10 and +16 dBm with the pins at state 0 and 5, and off_error_db, into doc/notes/protect.md |
+| `make long-forms` | the shortened transient benches (compress, function, model, protect) against their long forms at tt, into doc/notes/long-forms.md |
 | `make datasheet RUN=build/signoff/eskarn` | the electrical characteristics of doc/datasheet.rst from that run's spec/values.csv (RUN_LABEL names the run when it was made at another commit) |
 
 ## 5 Files
@@ -183,8 +189,8 @@ The project is laid out as follows.
 | Path | Content |
 |---|---|
 | xschem/ | leaf cells atten, sw_driver, bias, lna_core and buffer, with the script that types out atten from its section table |
-| layout/ | Magic scripts of atten, lna_core and bias, the drawing procedures that bias and lna_core share, and the picture script |
-| spice/ | top cell, lumped inductors and estimated wire loads of the cells still on the schematic |
+| layout/ | Magic scripts of the five cells, the drawing procedures that they share (draw.tcl), and the picture script |
+| spice/ | top cell and lumped inductors |
 | bench/ | ngspice benches and their shared fixture; bench/model/ holds the model bench's decks |
 | model/ | Verilog-A model, its extraction from the block runs, the model bench and the model's subcircuit |
 | budget/ | budget code: pads, Friis cascade, S-parameters, Touchstone files, matching load, tone figures |
