@@ -20,9 +20,11 @@ placed outside the drawn core and attached in every simulation.
 
 .. code-block:: text
 
-               ATT1..ATT5                    EN
-                   |                          |
-            +------v------+             +-----v------+
+               ATT1..ATT5    EN
+                   |          |
+                   |    +-----+---------------+
+                   |    |                     |
+            +------v----v-+             +-----v------+
             | sw_driver x5|             |    bias    |  constant gm, start-up
             +------+------+             +--+------+--+
                    | S, P                  | ILNA | IBUF
@@ -442,6 +444,114 @@ schematics.
 The block above is filled from the release run of section 14, by
 ``make datasheet``.
 
+6 Operating modes
+=================
+
+EN and the control pins set the modes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 22 18 34
+
+   * - Mode
+     - EN
+     - ATT1..ATT5
+     - Bias
+     - Attenuator
+   * - Receive on
+     - high
+     - thermometer code
+     - on
+     - the state that the pins set
+   * - Receive off
+     - low
+     - any
+     - every current off
+     - all five sections inserted and the bypass open (state 5)
+
+6.1 Receive on
+--------------
+
+With EN high the drivers follow their pins and the figures of section 5
+apply. Only thermometer codes are defined.
+
+6.2 Receive off
+---------------
+
+With EN low each driver holds its shunt switches on and its series switch off
+(SHU = ATTk or not EN, SER = not SHU), so the chain sits in state 5 with the
+LNA unbiased. This protects M1's gate oxide while a transmitter shares the
+antenna. The protect testbench steps a 2.45 GHz tone from +10 to +16 dBm
+available at RFIN and takes the largest magnitude of M1's gate-to-source and
+gate-to-drain voltages, and the supply current, over the last 8 periods of
+each level. The receive_off testbench compares the gain from RFIN to the LNA
+input with the pins at state 0 and at state 5. The figures below are from
+``make protect`` (note Receive-off records, at commit 8095874, whose tree then
+differed only in documents), with every cell from its extracted layout. The
+pins at state 0 and at state 5 gave the same peaks to three digits at every
+corner, so one set is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 15 15 15 14 14
+
+   * - Corner
+     - Gate-source, +10 dBm (V)
+     - Gate-drain, +10 dBm (V)
+     - Gate-source, +16 dBm (V)
+     - Gate-drain, +16 dBm (V)
+     - Supply current, +16 dBm (uA)
+     - off_error_db (dB)
+   * - tt
+     - 0.183
+     - 1.34
+     - 0.253
+     - 1.38
+     - 1.9
+     - 0.0007
+   * - ss_hot
+     - 0.096
+     - 1.30
+     - 0.166
+     - 1.33
+     - 2.8
+     - 0.0009
+   * - ss_cold
+     - 0.349
+     - 0.88
+     - 0.418
+     - 0.92
+     - 1.3
+     - 0.0006
+   * - ff_cold
+     - 0.294
+     - 1.34
+     - 0.364
+     - 1.39
+     - 1.2
+     - 0.0006
+
+The kit's 1.8 V transistors are modelled up to 1.95 V (section 4.2), and the
+rows ``protect_vgs_10dbm_v`` and ``protect_vgd_10dbm_v`` hold each +10 dBm
+peak to that value at every corner with the pins at state 0 and at state 5,
+while ``off_error_db`` holds the gain difference within 0.5 dB (section 5).
+The gate-to-drain peak is mostly the unbiased stage's DC, since M1's drain
+sits about a threshold below VDD and the tone at the gate is 30 dB down. The
+supply current is the larger of the two pin states, and at +10 dBm it stays
+under 0.5 uA in magnitude at every corner. Before the drivers took EN, the
+pins at state 0 put 2.56 V gate to drain at +10 dBm and 3.18 V at +16 dBm on
+M1 at tt, and the tone turned M1 on so that the chain drew 12 to 19 mA
+(doc/notes/receive-off-mode.md). The model of section 13 leaves out this
+mode.
+
+6.3 Power-up and EN edges
+-------------------------
+
+With EN tied to VDD the start-up branch brings the reference up during the
+supply ramp (section 11). Raising EN after the supply is up starts it as
+well, and the supply current 0.1 ms after EN rises equals the enabled current
+of the power row (section 10). EN_DELAY_TEXT
+
 7 Strong-input limit
 ====================
 
@@ -779,12 +889,13 @@ No row of the specification covers the power-down current.
 
 The startup testbench ramps VDD and EN together over 10 us and compares three
 currents at 12 us against their values at 40 us: the supply current, M1's
-current through VSSRF and the follower's drain current. It prints the worst of
-the three errors, and it prints no figure when the final supply current is
-below half of its 13.3 mA budget, so a reference that never starts fails. In
-the run of section 5 (extracted core) the error stays far below the
-specification's limit of 5 % at every corner (row ``bias_settle_pct``). Raising EN
-after the supply is up also starts the reference, as section 10 shows.
+current through VSSRF, and the supply current less M1's, which is the buffer's
+follower with the bias. It prints the worst of the three errors, and it prints
+no figure when the final supply current is below half of its 13.3 mA budget,
+so a reference that never starts fails. In the run of section 5 (extracted
+core) the error stays far below the specification's limit of 5 % at every
+corner (row ``bias_settle_pct``). Raising EN after the supply is up also
+starts the reference, as section 10 shows.
 
 12 Typical curves
 =================
@@ -834,6 +945,17 @@ pictures are drawn from the GDS of each drawn cell by ``make layout-png``.
    :width: 90%
 
    Layout of bias.
+
+.. figure:: layout_buffer.png
+   :width: 90%
+
+   Layout of buffer: the follower beside its current sink, and the output MIM
+   units on the output strap.
+
+.. figure:: layout_sw_driver.png
+   :width: 40%
+
+   Layout of sw_driver, the gate cell that the top places five times.
 
 13 Behavioural model
 ====================

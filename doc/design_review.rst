@@ -339,10 +339,14 @@ lna_core and bias from their extraction.
      - With EN low and the pins in state 0, the bypass brings the antenna to
        M1's gate, 2.71 V gate to drain at +10 dBm at tt.
      - serious
-     - Receive-off mode, in which EN low inserts every section through the
-       drivers.
-     - not built yet: the protect bench, its rows and the driver fault are
-       listed in signoff/pending
+     - Receive-off mode: each driver takes EN (SHU = ATTk or not EN, SER =
+       not SHU), so EN low inserts every section and opens the bypass
+       whatever the pins say (doc/notes/receive-off-mode.md).
+     - ``protect`` bench, rows ``protect_vgs_10dbm_v`` and
+       ``protect_vgd_10dbm_v`` with the pins at state 0 and 5 at every
+       corner: at +10 dBm at most 0.349 V gate to source (ss_cold) and
+       1.34 V gate to drain (tt and ff_cold), and at +16 dBm at most 0.418
+       and 1.39 V (``make protect``, doc/notes/protect.md); CI_RUN_E5
    * - E6
      - The bias cell's row took the replica's gm over a window that a
        reference with twice the temperature drift also passes.
@@ -388,9 +392,12 @@ pads, gave five cases. Each held and changed the plan before it was built.
      - The p-well of MBYP1 and section 1 (PWIN) is tied to VSSA through
        about 20 kohm, and the ring resistor limits any collector current.
      - ``make strong-input`` (doc/notes/strong-input.md): RFIN's swing at
-       +10 dBm in state 5 at the four corners. The supply current at
-       +16 dBm with EN low comes with the protect bench, which is not built
-       yet and is listed in signoff/pending.
+       +10 dBm in state 5 at the four corners. ``protect`` bench with EN
+       low: the supply current at +16 dBm is at most 2.8 uA at the four
+       corners with the pins at state 0 or 5 (``make protect``,
+       doc/notes/protect.md). The kit's diodes have no transistor action,
+       so this current shows forward junctions only, and the npn's
+       collector current is bounded by the ring resistor alone.
    * - W3
      - The protect peaks catch a driver that ignores EN only on driver 1,
        and no row holds the receive-off attenuation.
@@ -398,8 +405,11 @@ pads, gave five cases. Each held and changed the plan before it was built.
      - An AC bench holds the gain to the LNA input with EN low, pins at
        state 0 against state 5, within 0.5 dB, and the driver fault is aimed
        at it.
-     - not built yet: the receive_off bench, its row and the driver fault
-       are listed in signoff/pending
+     - ``receive_off`` bench, row ``off_error_db`` at every corner: at most
+       0.0009 dB (``make protect``, doc/notes/protect.md). The fault
+       ``driver_ignores_en`` (driver 3's EN tied to VDD) gives 6.08 dB at
+       tt while the protect peaks stay at 1.40 V gate to drain
+       (doc/notes/receive-off-mode.md), and CI_RUN_W3
    * - W4
      - The chain's configuration holds about 24 long transients once the
        faults are counted, and the configurations ran one after another.
@@ -418,7 +428,10 @@ pads, gave five cases. Each held and changed the plan before it was built.
      - moderate
      - Only thermometer codes are defined, and the datasheet gives no figure
        for another code.
-     - the pin table of doc/datasheet.rst and of the README
+     - the pin tables of doc/datasheet.rst (section 2) and of the README
+       state that only thermometer codes are defined, and the datasheet's
+       operating modes (section 6) give figures for thermometer codes
+       only
 
 7 Cases from the review of revision 4 and the receive path
 ==========================================================

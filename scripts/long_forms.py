@@ -67,12 +67,12 @@ def simulate(job):
 
 
 def figures(out, bench):
-    """Every 'name = number' line of the run's own log, each name's values in order."""
+    """Every 'name = number' line of the bench's run logs (one a state), each name's values in order."""
     logs = sorted((out / "spec" / bench).glob(f"*/{LOGS[bench]}"))
-    if len(logs) != 1:
-        raise SystemExit(f"long_forms: expected one run of {bench} under {out}, found {len(logs)}")
+    if not logs:
+        raise SystemExit(f"long_forms: no run of {bench} under {out}")
     values = {}
-    for line in logs[0].read_text().splitlines():
+    for line in "\n".join(log.read_text() for log in logs).splitlines():
         name, _, number = line.partition(" = ")
         try:
             values.setdefault(name.strip(), []).append(float(number))
