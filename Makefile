@@ -332,14 +332,15 @@ datasheet:
 # most of the cores and the side lane with the heaviest of the rest on the
 # others, and each then claims the next configuration left. Each run's whole
 # output is printed when it ends, then every configuration's verdict, and any
-# failed run fails the target. The chain's faults each get a third of its
-# cores, so the side lane keeps only a quarter.
+# failed run fails the target. signoff gives each of the chain's four faults
+# a quarter of the chain's cores, and two of them rerun long benches, so the
+# chain takes every core and the side lane's quarter shares them.
 
 MAIN_CONFIG  := signoff/eskarn.toml
 SIDE_FIRST   := $(filter $(CONFIGS),signoff/package.toml signoff/crossings.toml)
 SIDE_CONFIGS := $(SIDE_FIRST) $(filter-out $(MAIN_CONFIG) $(SIDE_FIRST),$(CONFIGS))
 SIDE_JOBS    ?= $(shell j=$$(( $(JOBS) / 4 )); echo $$(( j > 0 ? j : 1 )))
-MAIN_JOBS    ?= $(shell j=$$(( $(JOBS) - $(SIDE_JOBS) )); echo $$(( j > 0 ? j : 1 )))
+MAIN_JOBS    ?= $(JOBS)
 TEST_LOGS    := build/test
 
 test: unit signoff pending
