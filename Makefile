@@ -328,17 +328,19 @@ datasheet:
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-# Two lanes share the configurations. The main lane starts with the chain on
-# most of the cores and the side lane with the heaviest of the rest on the
-# others, and each then claims the next configuration left. Each run's whole
-# output is printed when it ends, then every configuration's verdict, and any
-# failed run fails the target. signoff gives each of the chain's four faults
-# a quarter of the chain's cores, and two of them rerun long benches, so the
-# chain takes every core and the side lane's quarter shares them.
+# Two lanes share the configurations. The main lane runs the chain and then
+# the package range, whose many short runs fill every core, and the side lane
+# starts with the configurations whose single runs are longest (bias over
+# temperature, crossings). Each lane then claims the next configuration left.
+# Each run's whole output is printed when it ends, then every configuration's
+# verdict, and any failed run fails the target. signoff gives each of the
+# chain's four faults a quarter of the chain's cores, and two of them rerun
+# long benches, so the chain takes every core and the side lane's quarter
+# shares them.
 
-MAIN_CONFIG  := signoff/eskarn.toml
-SIDE_FIRST   := $(filter $(CONFIGS),signoff/package.toml signoff/crossings.toml)
-SIDE_CONFIGS := $(SIDE_FIRST) $(filter-out $(MAIN_CONFIG) $(SIDE_FIRST),$(CONFIGS))
+MAIN_CONFIGS := $(filter $(CONFIGS),signoff/eskarn.toml signoff/package.toml)
+SIDE_FIRST   := $(filter $(CONFIGS),signoff/bias_temp.toml signoff/crossings.toml)
+SIDE_CONFIGS := $(SIDE_FIRST) $(filter-out $(MAIN_CONFIGS) $(SIDE_FIRST),$(CONFIGS))
 SIDE_JOBS    ?= $(shell j=$$(( $(JOBS) / 4 )); echo $$(( j > 0 ? j : 1 )))
 MAIN_JOBS    ?= $(JOBS)
 TEST_LOGS    := build/test
@@ -361,7 +363,7 @@ signoff: deps netlists layout model
 	    flock $(TEST_LOGS)/.print sh -c "echo '== signoff run $$config -j $$cores'; cat $(TEST_LOGS)/$$name.log"; \
 	  done; \
 	}; \
-	lane $(MAIN_JOBS) $(filter $(MAIN_CONFIG),$(CONFIGS)) $(SIDE_CONFIGS) & \
+	lane $(MAIN_JOBS) $(MAIN_CONFIGS) $(SIDE_CONFIGS) & \
 	lane $(SIDE_JOBS) $(SIDE_CONFIGS) & \
 	wait; \
 	echo "== verdicts"; \
