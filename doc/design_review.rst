@@ -346,7 +346,8 @@ lna_core and bias from their extraction.
        ``protect_vgd_10dbm_v`` with the pins at state 0 and 5 at every
        corner: at +10 dBm at most 0.349 V gate to source (ss_cold) and
        1.34 V gate to drain (tt and ff_cold), and at +16 dBm at most 0.418
-       and 1.39 V (``make protect``, doc/notes/protect.md); CI_RUN_E5
+       and 1.39 V (``make protect``, doc/notes/protect.md); the same rows in the CI run of
+       commit 8337862: 0.349 V and 1.344 V at worst
    * - E6
      - The bias cell's row took the replica's gm over a window that a
        reference with twice the temperature drift also passes.
@@ -409,7 +410,9 @@ pads, gave five cases. Each held and changed the plan before it was built.
        0.0009 dB (``make protect``, doc/notes/protect.md). The fault
        ``driver_ignores_en`` (driver 3's EN tied to VDD) gives 6.08 dB at
        tt while the protect peaks stay at 1.40 V gate to drain
-       (doc/notes/receive-off-mode.md), and CI_RUN_W3
+       (doc/notes/receive-off-mode.md). In the CI run of commit 8337862,
+       ``off_error_db`` is at most 0.0009 dB and the faults check catches
+       ``driver_ignores_en``
    * - W4
      - The chain's configuration holds about 24 long transients once the
        faults are counted, and the configurations ran one after another.
@@ -420,8 +423,10 @@ pads, gave five cases. Each held and changed the plan before it was built.
        locked model rows read the bench named model and benches share no
        results (doc/notes/ci-time.md).
      - the CI run of commit 979438d, 10 min 59 s of wall time with the
-       configurations in two lanes; the cost of each bench in
-       doc/notes/ci-time.md
+       configurations in two lanes; with the receive-off benches, the driver
+       fault, every cell extracted and nine configurations, the CI run of
+       commit 8337862 took 18 min 44 s; the cost of each bench and the lanes
+       in doc/notes/ci-time.md
    * - W5
      - A code with ATT1 low and other pins high leaves the bypass on beside
        inserted sections, about 25 ohm at RFIN.

@@ -24,14 +24,25 @@ MODEL_FIGURES = ["s21_error_db", "state0_model_s21_db", "state0_chain_s21_db", "
 # Inputs
 # ------------------------------------------------------------------------------
 
-def read_limits(path):
+def read_tables(path, root):
+    """Corners and rows of a limits file or configuration, those of its includes first."""
     path = Path(path)
     if not path.is_file():
         raise SystemExit(f"datasheet_tables: {path} is missing")
     text = tomllib.loads(path.read_text())
-    corners = [corner["name"] for corner in text.get("corner", [])]
-    typical = [corner["name"] for corner in text.get("corner", []) if corner.get("process", corner["name"]) == "tt"]
-    rows = text.get("spec", [])
+    included = text.get("include", [])
+    corners, rows = [], []
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows = read_tables(Path(root) / name, root)
+        corners += more_corners
+        rows += more_rows
+    return corners + text.get("corner", []), rows + text.get("spec", [])
+
+
+def read_limits(path, root="."):
+    table, rows = read_tables(path, root)
+    corners = [corner["name"] for corner in table]
+    typical = [corner["name"] for corner in table if corner.get("process", corner["name"]) == "tt"]
     if not corners or not rows:
         raise SystemExit(f"datasheet_tables: {path} holds no corners or no rows")
     unbounded = [row["name"] for row in rows if row.get("min") is None and row.get("max") is None]
@@ -256,7 +267,8 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--run", required=True,
                         help='the run, as in "signoff run signoff/eskarn.toml at commit abc1234, 2026-12-24"')
-    parser.add_argument("--limits", default="signoff/eskarn.limits.toml")
+    parser.add_argument("--limits", default="signoff/eskarn.toml",
+                        help="limits file or configuration, whose includes are read from the project's root")
     parser.add_argument("--sheet", default="doc/datasheet.rst")
     parser.add_argument("--model", help="spec/model of the same run, whose corner folders hold command.log")
     parser.add_argument("--package", action="store_true",

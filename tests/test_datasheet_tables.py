@@ -51,6 +51,22 @@ def test_mismatch_row_covers_the_typical_corner_only():
 
 
 # ------------------------------------------------------------------------------
+# Configurations that include the limits
+# ------------------------------------------------------------------------------
+
+def test_configuration_adds_its_rows_after_the_included_ones():
+    corners, rows = datasheet_tables.read_limits(CASE / "config.toml", ROOT)
+    included_corners, included_rows = datasheet_tables.read_limits(CASE / "limits.toml", ROOT)
+    assert corners == included_corners
+    assert [row["name"] for row in rows] == [row["name"] for row in included_rows] + ["off_error_db"]
+
+
+def test_missing_include_fails():
+    with pytest.raises(SystemExit, match="nothing.toml is missing"):
+        datasheet_tables.read_limits(CASE / "config_missing.toml", ROOT)
+
+
+# ------------------------------------------------------------------------------
 # Worst value in the limit's sense
 # ------------------------------------------------------------------------------
 

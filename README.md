@@ -77,34 +77,38 @@ sixty behind 2.4 ohm, which damp the supply bond's resonance.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/eskarn.toml` in the
-clean-clone CI run of commit 979438d, 2026-12-24, over the four corners of the
+clean-clone CI run of commit 8337862, 2026-12-25, over the four corners of the
 specification (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at
-1.98 V and -40 C). Every transistor row comes from the whole chain with atten,
-lna_core and bias simulated from their extracted layouts (capacitance only,
-with the lumped inductors attached) and buffer and sw_driver from their
-schematics. signoff's status column reads "on the schematic" for such a mixed
-netlist, and its run notes name the two cells that stay schematic. The rows
-model_s21_error_db and iip3_dbm come from the behavioural model, against the
-same transistors. doc/datasheet.rst gives the figures at each corner.
+1.98 V and -40 C). Every transistor row comes from the whole chain with all
+five cells simulated from their extracted layouts (capacitance only, with the
+lumped inductors attached). The rows model_s21_error_db and iip3_dbm come from
+the behavioural model, against the same transistors. The last three rows are
+the project's own, for the receive-off mode: M1's oxide peaks with EN low and
++10 dBm at RFIN, with the pins at state 0 and at state 5, and the gain to the
+LNA input with the pins at state 0 against state 5. doc/datasheet.rst gives
+the figures at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, 0 dB state | at least 10 | 15.111 | dB | ss_hot state=0 | 15.111 | 18.313 | met on the schematic |
-| Noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 4.3992 | dB | ss_hot state=0 | 1.8331 | 4.3992 | met on the schematic |
-| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -13.444 | dB | ss_hot state=1 | -31.145 | -13.444 | met on the schematic |
-| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 41.53 |  | ff_cold state=0 | 41.53 | 8715.8 | met on the schematic |
-| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 6.6409 | dB | ss_hot | 5.3851 | 6.6409 | met on the schematic |
-| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 30.066 | dB | ss_hot | 30.066 | 30.743 | met on the schematic |
-| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.3851 | dB | ff_cold | 5.3851 | 5.9577 | met on the schematic |
-| Least gain step over a fixed-seed mismatch run | at least 0 | 5.708 | dB | tt sample 8 | 5.708 | 5.9797 | met on the schematic |
-| Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state | at least -24 | -17.823 | dBm | ss_cold state=0 | -17.823 | -15.916 | met on the schematic |
-| Supply power, enabled, 0 dB state | at least 0, at most 30 | 25.528 | mW | tt | 25.528 | 25.528 | met on the schematic |
-| Supply current error 2 us after a 10 us supply ramp, against its final value | at least 0, at most 5 | 0.00070974 | % | ss_cold | 0.00070974 | 0.0015989 | met on the schematic |
-| Tone gain of the whole chain in a transient, 0 dB state, typical corner | at least 10 | 16.401 | dB | tt | 16.401 | 16.401 | met on the schematic |
-| Tone gain of the whole chain in a transient, 0 dB state | at least 10 | 15.092 | dB | ss_hot | 15.092 | 18.314 | met on the schematic |
-| Model against transistors, magnitude of the S21 difference at 2.45 GHz, each state | at least 0, at most 0.5 | 0.00015741 | dB | ff_cold | 0.00015741 | 0.073868 | met on the schematic |
-| Noise figure at 2.45 GHz, 0 dB state, typical corner | at most 4.5 | 3.1218 | dB | tt state=0 | 3.1218 | 3.1218 | met on the schematic (stretch) |
-| Input third-order intercept of the model, two tones near 2.45 GHz | at least -10 | -9.1022 | dBm | ff_cold | -9.1022 | -7.2804 | met on the schematic (stretch) |
+| S21 at 2.45 GHz, 0 dB state | at least 10 | 15.042 | dB | ss_hot state=0 | 15.042 | 18.363 | met |
+| Noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 4.403 | dB | ss_hot state=0 | 1.8342 | 4.403 | met |
+| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -13.421 | dB | ss_hot state=1 | -30.663 | -13.421 | met |
+| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 39.618 |  | ff_cold state=0 | 39.618 | 7129.5 | met |
+| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 6.6291 | dB | ss_hot | 5.3771 | 6.6291 | met |
+| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 30.056 | dB | ss_hot | 30.056 | 30.733 | met |
+| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.3771 | dB | ff_cold | 5.3771 | 5.9574 | met |
+| Least gain step over a fixed-seed mismatch run | at least 0 | 5.633 | dB | tt sample 16 | 5.633 | 5.996 | met |
+| Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state | at least -24 | -18.205 | dBm | ss_cold state=0 | -18.205 | -16.394 | met |
+| Supply power, enabled, 0 dB state | at least 0, at most 30 | 25.537 | mW | tt | 25.537 | 25.537 | met |
+| Supply current error 2 us after a 10 us supply ramp, against its final value | at least 0, at most 5 | 0.00070973 | % | ss_cold | 0.00070973 | 0.0018467 | met |
+| Tone gain of the whole chain in a transient, 0 dB state, typical corner | at least 10 | 16.426 | dB | tt | 16.426 | 16.426 | met |
+| Tone gain of the whole chain in a transient, 0 dB state | at least 10 | 15.02 | dB | ss_hot | 15.02 | 18.362 | met |
+| Model against transistors, magnitude of the S21 difference at 2.45 GHz, each state | at least 0, at most 0.5 | 0.0012758 | dB | tt | 0.0012758 | 0.077043 | met |
+| Noise figure at 2.45 GHz, 0 dB state, typical corner | at most 4.5 | 3.1225 | dB | tt state=0 | 3.1225 | 3.1225 | met (stretch) |
+| Input third-order intercept of the model, two tones near 2.45 GHz | at least -10 | -9.4572 | dBm | ff_cold | -9.4572 | -7.5462 | met (stretch) |
+| M1's peak gate-to-source voltage, EN low, +10 dBm available at RFIN, pins at state 0 and 5 | at least 0, at most 1.95 | 0.096421 | V | ss_hot state=0 | 0.096421 | 0.34925 | met |
+| M1's peak gate-to-drain voltage, EN low, +10 dBm available at RFIN, pins at state 0 and 5 | at least 0, at most 1.95 | 1.3441 | V | ff_cold state=0 | 0.88008 | 1.3441 | met |
+| Gain to the LNA input with EN low, pins at state 0 against state 5 | at least 0, at most 0.5 | 0.0006 | dB | ss_cold | 0.0006 | 0.0009 | met |
 
 The package configuration (signoff/package.toml) holds the rows below at tt,
 ss_hot and ff_cold, each with VSS at 0 and 0.5 nH, the three attenuator returns
@@ -113,27 +117,29 @@ spec/table.md from the same CI run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, 0 dB state | at least 10 | 14.756 | dB | ss_hot_vss500p state=0 | 14.756 | 18.531 | met on the schematic |
-| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -13.284 | dB | ss_hot_vss0 state=1 | -31.917 | -13.284 | met on the schematic |
-| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 23.934 |  | ff_cold_vss500p state=0 | 23.934 | 31426 | met on the schematic |
-| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 5.199 | dB | ff_cold_vss500p | 5.199 | 6.6792 | met on the schematic |
-| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 29.258 | dB | ss_hot_ret100p | 29.258 | 30.857 | met on the schematic |
-| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.199 | dB | ff_cold_vss500p | 5.199 | 5.906 | met on the schematic |
+| S21 at 2.45 GHz, 0 dB state | at least 10 | 14.693 | dB | ss_hot_vss500p state=0 | 14.693 | 18.582 | met |
+| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -13.265 | dB | ss_hot_vss0 state=1 | -31.384 | -13.265 | met |
+| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 24.738 |  | ff_cold_vss500p state=0 | 24.738 | 35494 | met |
+| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 5.1917 | dB | ff_cold_vss500p | 5.1917 | 6.6661 | met |
+| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 29.249 | dB | ss_hot_ret100p | 29.249 | 30.845 | met |
+| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.1917 | dB | ff_cold_vss500p | 5.1917 | 5.9061 | met |
 
 That CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, nothing
-else running) took 10 min 59 s of wall time, and each configuration ended as
-below. signoff/pending lists what is not built yet: the receive-off mode with
-its benches and fault, and the layouts of buffer and sw_driver.
+else running) took 18 min 44 s of wall time, and each configuration ended as
+below. signoff/pending lists only parts of the next revision that are not
+built yet.
 
 | Configuration | Last line |
 |---|---|
 | signoff/atten.toml | SIGNOFF PASS atten: 5 passed; not applicable: lef, rebuilt, goals, faults |
 | signoff/bias.toml | SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults |
 | signoff/bias_temp.toml | SIGNOFF PASS bias_temp: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff/buffer.toml | SIGNOFF PASS buffer: 5 passed; not applicable: lef, rebuilt, goals, faults |
 | signoff/crossings.toml | SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
 | signoff/eskarn.toml | SIGNOFF PASS eskarn: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
 | signoff/lna_core.toml | SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals |
 | signoff/package.toml | SIGNOFF PASS package: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
+| signoff/sw_driver.toml | SIGNOFF PASS sw_driver: 5 passed; not applicable: lef, rebuilt, goals, faults |
 
 ## 3 Tools
 

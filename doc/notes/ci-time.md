@@ -122,6 +122,9 @@ the six states, against at most 0.5 dB.
 
 ## 4 Configurations side by side
 
+This section gives the lanes of commit 979438d. Section 6 gives them as
+now set.
+
 `make test` runs the unit tests, then signoff/eskarn.toml on three quarters of
 JOBS (6 of 8 cores) and, beside it, the other configurations on the remaining
 quarter, signoff/package.toml and signoff/crossings.toml first. Each lane
@@ -166,3 +169,63 @@ minutes of the 12-minute aim for the protect and receive_off benches, the
 driver fault and the new configurations. A fourth fault would give each fault
 only one core at -j 6, so MAIN_JOBS should then be raised to 8, and the side
 lane will share cores with the chain's faults.
+
+## 6 Receive-off benches and every cell extracted
+
+The receive-off mode added the protect bench (eight transients, 20 ns at
+8 ps each), the receive_off bench (one AC run a corner) and the fault
+driver_ignores_en (aimed at receive_off), and buffer and sw_driver are now
+drawn, so the chain simulates five extracted cells and two small cell
+configurations join CI. The first clean-clone CI run with them (commit
+4035cbf, 2026-12-25) took 19 min 6 s, all nine configurations SIGNOFF PASS.
+The chain's lane took 1114 s of it, and its faults phase alone 442 s: with
+four faults signoff gives each a quarter of the chain's six cores, so
+model_real_ports and dead_startup each reran their four corners on one core
+(441 and 418 s) while the other cores idled.
+
+The lanes were then changed. The chain's lane takes all eight cores, so each
+fault gets two, and runs the package range next, whose many short AC runs fill
+every core, and the side lane starts with bias_temp and crossings, whose
+single runs are longest. A run with only the first change (commit 2bd0f6e)
+took 19 min 30 s, because bias_temp's long transients then ran last. The
+clean-clone CI run of commit 8337862, with both changes, took 18 min 44 s of
+wall time, all nine configurations SIGNOFF PASS. Its times are given below.
+
+| Lane | Configuration | Time (s) |
+|---|---|---|
+| chain, 8 cores | eskarn rows | 757 |
+| chain, 8 cores | eskarn faults | 182 |
+| chain, 8 cores | package | 157 |
+| side, 2 cores | bias_temp | 331 |
+| side, 2 cores | crossings | 429 |
+| side, 2 cores | atten, bias, buffer, lna_core, sw_driver | about 60 in all |
+
+The faults phase took 182 s, with model_real_ports at 182 s, dead_startup at
+172 s, lna_source_via at 31 s and driver_ignores_en at 18 s. The table below
+gives the wall time of each of the chain's runs in the same CI run, from its
+run folders, with ten runs sharing eight cores.
+
+| Bench | Runs | Mean (s) | Longest (s) |
+|---|---|---|---|
+| function | 4 | 331 | 350 |
+| compress | 4 | 324 | 329 |
+| startup | 4 | 167 | 171 |
+| model | 4 | 157 | 182 |
+| protect | 8 | 84 | 100 |
+| steps (incl. 20 mismatch samples) | 24 | 29 | 42 |
+| sparam | 24 | 14 | 32 |
+| noise | 4 | 8 | 15 |
+| receive_off | 4 | 6 | 9 |
+| power | 1 | 25 | 25 |
+
+The machine is CPU bound through most of the run, since the chain's rows and
+the side lane keep ten runs on eight cores, so moving a configuration between
+lanes gains little and a further cut must shorten a bench. The margin to the 20-minute aim is therefore about one minute.
+The extraction of buffer and sw_driver made each transient about 30 % dearer:
+the short compress bench at tt took 189 s of CPU with every cell extracted
+and 145 s with buffer and sw_driver from their schematics, run side by side
+on an otherwise idle machine. The protect bench's short form was checked
+against its long form in doc/notes/long-forms.md. Its peaks agree within 4 mV,
+while its supply current, a few hundred nA to 2 uA, is still settling at the
+end of a 10 ns level (0.0019 mA against 0.0008 mA at +16 dBm in the long
+form), which no row judges.
