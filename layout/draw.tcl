@@ -154,11 +154,19 @@ proc deep_well {x1 y1 x2 y2 sides} {
     }
 }
 
-# Substrate tap strip up to the first metal
-proc substrate_tap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+# Tap strip up to the first metal, on the substrate or in an n-well
+proc tap_strip {diffusion x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect ${diffusion}cont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect li $x1 $y1 $x2 $y2
     rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect m1 $x1 $y1 $x2 $y2
+}
+
+proc substrate_tap {x1 y1 x2 y2} {
+    tap_strip psubdiff $x1 $y1 $x2 $y2
+}
+
+proc well_tap {x1 y1 x2 y2} {
+    tap_strip nsubdiff $x1 $y1 $x2 $y2
 }

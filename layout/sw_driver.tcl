@@ -13,15 +13,6 @@ load sw_driver
 
 source layout/draw.tcl
 
-# n-well tap strip up to the first metal
-proc well_tap {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect nsubdiffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect li $x1 $y1 $x2 $y2
-    rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
 # li to first metal, with the pad that a via1 also needs
 proc li_contact {x y} {
     rect li    [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
