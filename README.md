@@ -126,7 +126,8 @@ spec/table.md from the same CI run.
 
 That CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, nothing
 else running) took 18 min 44 s of wall time, and each configuration ended as
-below. signoff/pending lists only parts of the next revision that are not
+below. A confirming run of commit 231211e, which changed no circuit, bench or
+configuration, took 19 min 6 s with the same verdicts. signoff/pending lists only parts of the next revision that are not
 built yet.
 
 | Configuration | Last line |
