@@ -221,8 +221,8 @@ run folders, with ten runs sharing eight cores.
 A confirming clean-clone CI run of commit 231211e, whose tree differed from
 8337862 only in documents, the datasheet table writer and its tests, and a
 drawing procedure shared without a change to any GDS, took 19 min 6 s, all nine
-configurations SIGNOFF PASS. Its faults phase took 296 s against 182 s, so
-the same work varies by about 20 s of wall time between runs.
+configurations SIGNOFF PASS. Its faults phase took 296 s against 182 s, while
+the whole run took 22 s longer.
 
 The machine is CPU bound through most of the run, since the chain's rows and
 the side lane keep ten runs on eight cores, so moving a configuration between
