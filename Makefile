@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CELLS     := atten sw_driver bias lna_core buffer
-BENCHES   := sparam noise steps compress power startup function
+BENCHES   := sparam noise steps compress power startup function protect receive_off
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
