@@ -8,14 +8,14 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS   := bias lna_core atten buffer sw_driver
+LAYOUTS   := bias lna_core atten buffer sw_driver eskarn_core
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 PYTHON_EXE ?= python3
 JOBS      ?= $(shell nproc)
 
 .PHONY: all deps netlists layout model layout-png sim test unit signoff pending target grounds crossings \
-        touchstone plots model-records strong-input powerdown protect long-forms datasheet clean
+        touchstone plots model-records lg-q junctions strong-input powerdown protect long-forms datasheet clean
 
 all: netlists layout model
 
@@ -74,6 +74,22 @@ build/layout/%.gds: layout/%.tcl
 build/layout/atten.gds: xschem/atten_values.json layout/draw.tcl
 build/layout/bias.gds build/layout/lna_core.gds build/layout/buffer.gds build/layout/sw_driver.gds: layout/draw.tcl
 
+# The macro reads every leaf's GDS, so a change of a leaf's script or table
+# reaches it.
+build/layout/eskarn_core.gds: layout/draw.tcl $(CELLS:%=build/layout/%.gds)
+
+# Macro abstract, CLASS BLOCK, each pin on its own net's metal. The macro's
+# configuration checks it, so layout writes it too.
+.PHONY: lef
+lef: build/layout/eskarn_core.lef
+layout: build/layout/eskarn_core.lef
+
+build/layout/eskarn_core.lef: build/layout/eskarn_core.gds
+	rm -f $@
+	printf 'drc off\ngds read %s\nload eskarn_core\nlef write %s -hide\nquit -noprompt\n' $< $@ \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/eskarn_core.lef.log 2>&1
+	@test -s $@ || { echo "magic wrote no LEF, see build/layout/eskarn_core.lef.log"; exit 1; }
+
 doc/layout_%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
@@ -108,7 +124,7 @@ grounds: deps netlists layout
 	@{ echo "# Ground inductance sweep"; echo; \
 	  echo "Written by \`make grounds\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the sparam and steps benches at the four corners,"; \
-	  echo "with every cell from its extraction."; \
+	  echo "with the chain on the macro's extraction."; \
 	  echo "Each ground bond is swept alone from 0 to 0.5 nH with the others at the benches' package"; \
 	  echo "(VSS 0.1 nH, VSSA, VSSB and VSSC 0.3 nH each). Each cell is the worst over the six states;"; \
 	  echo "a miss of the specification's limit is marked."; \
@@ -125,7 +141,7 @@ grounds: deps netlists layout
 # ------------------------------------------------------------------------------
 # Each block's shortest bench once at the corners of signoff/crossings.toml.
 
-CROSSING_ROWS := atten_step_db,atten_total_db,nf_db,p1db_dbm,bias_settle_pct
+CROSSING_ROWS := atten_step_db,atten_total_db,atten_monotonic,nf_db,p1db_dbm,bias_settle_pct
 CROSSING_NOTE := doc/notes/crossings.md
 
 crossings: deps netlists layout
@@ -134,12 +150,15 @@ crossings: deps netlists layout
 	  --out build/crossings > build/crossings.log || true
 	@{ echo "# Crossings of the ranges"; echo; \
 	  echo "Written by \`make crossings\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
-	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/crossings.toml\`, with every cell from"; \
-	  echo "its extraction. Each block's shortest bench"; \
-	  echo "ran once: steps for the attenuator and its drivers, noise for the LNA core, compress for"; \
-	  echo "the buffer and startup for the bias. ss_cold_low_rc is ss at 1.62 V and -40 C with low"; \
-	  echo "resistors and capacitors; ff_hot_high_rc is ff at 1.62 V and 85 C with high ones. A miss"; \
-	  echo "of the specification's limit is marked."; echo; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/crossings.toml\`, with the chain on"; \
+	  echo "the macro's extraction. Each block's shortest bench ran once at every crossing: steps"; \
+	  echo "for the attenuator and its drivers, noise for the LNA core, compress for the buffer and"; \
+	  echo "startup for the bias. ss_cold_low_rc is ss at 1.62 V and -40 C with low resistors and"; \
+	  echo "capacitors, and ff_hot_high_rc is ff at 1.62 V and 85 C with high ones. ss_hot_low_rc is"; \
+	  echo "ss at 1.62 V and 85 C with low passives, and ff_cold_high_rc is ff at 1.98 V and -40 C"; \
+	  echo "with high ones, each with VSSA, VSSB and VSSC at 0.1 nH (ret100p) and at 0.5 nH"; \
+	  echo "(ret500p). CI judges the compress and startup rows at the first two only. A miss of the"; \
+	  echo "specification's limit is marked."; echo; \
 	  $(PYTHON) scripts/sweep_note.py build/crossings/spec/values.csv \
 	    --limits signoff/crossings.toml --rows $(CROSSING_ROWS) || exit 1; \
 	  echo; echo "Runs that gave no figure:"; \
@@ -205,6 +224,54 @@ model-records: deps netlists layout model
 	$(PYTHON) scripts/model_records.py build/model/sim doc/plots $(MODEL_NOTE)
 
 # ------------------------------------------------------------------------------
+# What the integrator's parts buy
+# ------------------------------------------------------------------------------
+# Lg is the integrator's inductor, so its Q is swept in state 0, then Ls is
+# swept where a higher Q moves S11. The well diodes count the junctions that
+# Magic's area capacitance already holds, so one run halves them.
+
+LG_Q_NOTE     := doc/notes/lg-q.md
+LG_Q_CORNERS  := tt,ss_hot
+JUNCTION_NOTE := doc/notes/junction-share.md
+
+lg-q: deps netlists layout
+	@mkdir -p build/lg-q
+	@signoff sim signoff/eskarn.toml sparam noise --corner $(LG_Q_CORNERS) --samples 0 -j $(JOBS) \
+	  --at state=0 --at q_lg=10,20,40 --out build/lg-q/q > build/lg-q/q.log || true
+	@signoff sim signoff/eskarn.toml sparam noise --corner $(LG_Q_CORNERS) --samples 0 -j $(JOBS) \
+	  --at state=0 --at q_lg=20,40 --at l_s=0.25n,0.3n,0.35n --out build/lg-q/ls > build/lg-q/ls.log || true
+	@{ echo "# Lg's quality factor"; echo; \
+	  echo "Written by \`make lg-q\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` of the sparam and noise benches"; \
+	  echo "in state 0 at tt and ss_hot, with the chain on the macro's extraction. q_lg is Lg's Q at"; \
+	  echo "2.45 GHz (10 in every other run), and l_s is Ls (0.2 nH in every other run). A miss of"; \
+	  echo "the specification's limit is marked."; \
+	  echo; echo "## Lg's Q, Ls at 0.2 nH"; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/lg-q/q/spec/values.csv --rows nf_db,s21_db,s11_db || exit 1; \
+	  echo; echo "## Ls at a higher Q"; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/lg-q/ls/spec/values.csv --rows nf_db,s21_db,s11_db || exit 1; \
+	  echo; echo "Runs that gave no figure:"; \
+	  grep -hE "ngspice|exited|no value|not measured" build/lg-q/q.log build/lg-q/ls.log | sed 's/^/- /' | grep . || echo "none"; \
+	} > $(LG_Q_NOTE).new && mv $(LG_Q_NOTE).new $(LG_Q_NOTE)
+	@cat $(LG_Q_NOTE)
+
+junctions: deps netlists layout
+	@mkdir -p build/junctions
+	@signoff sim signoff/eskarn.toml sparam noise --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --at state=0 --at junction_share=1,0.5 --out build/junctions > build/junctions.log || true
+	@{ echo "# Well junctions counted twice"; echo; \
+	  echo "Written by \`make junctions\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` of the sparam and noise benches"; \
+	  echo "in state 0 at the four corners, with the chain on the macro's extraction. junction_share"; \
+	  echo "scales the area and perimeter of every well diode in the top netlist: 1 as signed, 0.5"; \
+	  echo "halved. S11 is the worst over 2.4 to 2.5 GHz. A miss of the specification's limit is marked."; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/junctions/spec/values.csv --rows nf_db,s21_db,s11_db,rollett_k || exit 1; \
+	  echo; echo "Runs that gave no figure:"; \
+	  grep -E "ngspice|exited|no value|not measured" build/junctions.log | sed 's/^/- /' | grep . || echo "none"; \
+	} > $(JUNCTION_NOTE).new && mv $(JUNCTION_NOTE).new $(JUNCTION_NOTE)
+	@cat $(JUNCTION_NOTE)
+
+# ------------------------------------------------------------------------------
 # Strong input and power-down current
 # ------------------------------------------------------------------------------
 # Benches that no row uses leave values.csv empty, so the notes are read from
@@ -213,16 +280,19 @@ model-records: deps netlists layout model
 # carries the raised range.
 
 STRONG_NOTE   := doc/notes/strong-input.md
+STRONG_ESD_FIGURES := p1db_dbm,gain_db,rfin_high_10dbm_v,rfin_low_10dbm_v,esd_peak_10dbm_ma,rfin_high_16dbm_v,rfin_low_16dbm_v,esd_peak_16dbm_ma
 POWER_NOTE    := doc/notes/powerdown.md
 
 strong-input: deps netlists layout
 	@mkdir -p build
 	@signoff sim signoff/eskarn.toml strong_input --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
 	  --at state=5 --out build/strong-input > build/strong-input.log || true
+	@signoff sim signoff/eskarn.toml strong_input --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --at state=5 --at esd=1 --out build/strong-input-esd > build/strong-input-esd.log || true
 	@{ echo "# Strong input"; echo; \
 	  echo "Written by \`make strong-input\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the strong_input bench in state 5 at the four"; \
-	  echo "corners, with every cell from its extraction. The bench is the compress"; \
+	  echo "corners, with the chain on the macro's extraction. The bench is the compress"; \
 	  echo "bench's stepped tone, 1 dB every 10 ns from -6 to +16 dBm available at RFIN. p1db_dbm is"; \
 	  echo "the available input power at which the gain first falls 1 dB below gain_db, the mean of"; \
 	  echo "the two lowest steps. The rfin columns are the extremes of RFIN's voltage over the"; \
@@ -231,6 +301,12 @@ strong-input: deps netlists layout
 	  $(PYTHON) scripts/sweep_note.py build/strong-input.log --printed strong_input \
 	    --rows p1db_dbm,gain_db,rfin_high_10dbm_v,rfin_low_10dbm_v,rfin_high_16dbm_v,rfin_low_16dbm_v \
 	    || exit 1; \
+	  echo; echo "## With ESD diode strings at RFIN"; echo; \
+	  echo "The same bench with the fixture's two strings of three p+ to n-well ESD diodes from"; \
+	  echo "RFIN to VSS (esd=1). esd_peak is the largest current through the strings, whose"; \
+	  echo "junction capacitance carries most of it."; echo; \
+	  $(PYTHON) scripts/sweep_note.py build/strong-input-esd.log --printed strong_input \
+	    --rows $(STRONG_ESD_FIGURES) || exit 1; \
 	} > $(STRONG_NOTE).new && mv $(STRONG_NOTE).new $(STRONG_NOTE)
 	@cat $(STRONG_NOTE)
 
@@ -241,7 +317,7 @@ powerdown: deps netlists layout
 	@{ echo "# Power-down current"; echo; \
 	  echo "Written by \`make powerdown\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim\` of the powerdown bench in state 0 at the four"; \
-	  echo "corners, with every cell from its extraction. The supply ramps to the"; \
+	  echo "corners, with the chain on the macro's extraction. The supply ramps to the"; \
 	  echo "corner's VDD in 1 us with EN low, and the supply current is averaged in a transient"; \
 	  echo "over 0.4 to 0.5 s (disabled_early_na) and 0.9 to 1 s (disabled_na). EN then rises,"; \
 	  echo "and enabled_ma is the average 0.1 to 0.2 ms later. No row of the specification covers"; \
@@ -260,19 +336,23 @@ powerdown: deps netlists layout
 
 PROTECT_NOTE    := doc/notes/protect.md
 PROTECT_FIGURES := vgs_peak_10dbm_v,vgd_peak_10dbm_v,vgs_peak_16dbm_v,vgd_peak_16dbm_v,vdd_current_10dbm_ma,vdd_current_16dbm_ma
+SWITCH_FIGURES  := bypass_vgd_10dbm_v,bypass_vgs_10dbm_v,series_vgd_10dbm_v,series_vgs_10dbm_v,shunt_vgd_10dbm_v,shunt_vgs_10dbm_v,bypass_vgd_16dbm_v,bypass_vgs_16dbm_v,series_vgd_16dbm_v,series_vgs_16dbm_v,shunt_vgd_16dbm_v,shunt_vgs_16dbm_v
+ESD_FIGURES     := rfin_high_10dbm_v,rfin_low_10dbm_v,esd_peak_10dbm_ma,vgs_peak_10dbm_v,vgd_peak_10dbm_v,rfin_high_16dbm_v,rfin_low_16dbm_v,esd_peak_16dbm_ma,vgs_peak_16dbm_v,vgd_peak_16dbm_v
 
 protect: deps netlists layout
 	@mkdir -p build/protect
 	@for state in 0 5; do \
 	  signoff sim signoff/eskarn.toml protect --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
 	    --at state=$$state --out build/protect/state$$state > build/protect/state$$state.log || true; \
+	  signoff sim signoff/eskarn.toml protect --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	    --at state=$$state --at esd=1 --out build/protect/esd$$state > build/protect/esd$$state.log || true; \
 	done
 	@signoff sim signoff/eskarn.toml receive_off --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/protect/receive_off > build/protect/receive_off.log || true
 	@{ echo "# Receive-off records"; echo; \
 	  echo "Written by \`make protect\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` of the protect and receive_off"; \
-	  echo "benches at the four corners, with every cell from its extraction. EN is low. The protect"; \
+	  echo "benches at the four corners, with the chain on the macro's extraction. EN is low. The protect"; \
 	  echo "bench steps a 2.45 GHz tone from +10 to +16 dBm available at RFIN, and each peak is the"; \
 	  echo "largest magnitude of M1's gate-to-source or gate-to-drain voltage over the last 8 periods"; \
 	  echo "of its level, beside the supply current averaged over the same periods. A miss of a"; \
@@ -281,6 +361,21 @@ protect: deps netlists layout
 	    echo; echo "## Pins at state $$state"; echo; \
 	    $(PYTHON) scripts/sweep_note.py build/protect/state$$state.log --printed protect \
 	      --limits signoff/eskarn.toml --rows $(PROTECT_FIGURES) || exit 1; \
+	  done; \
+	  for state in 0 5; do \
+	    echo; echo "## Switches at RFIN, pins at state $$state"; echo; \
+	    echo "Peak gate-to-drain and gate-to-source voltages of the bypass's input half (bypass),"; \
+	    echo "section 1's series switch (series) and its input shunt (shunt), drain on RFIN's side."; echo; \
+	    $(PYTHON) scripts/sweep_note.py build/protect/state$$state.log --printed protect \
+	      --limits signoff/eskarn.toml --rows $(SWITCH_FIGURES) || exit 1; \
+	  done; \
+	  for state in 0 5; do \
+	    echo; echo "## With ESD diode strings at RFIN, pins at state $$state"; echo; \
+	    echo "The fixture's two strings of three p+ to n-well ESD diodes from RFIN to VSS (esd=1)."; \
+	    echo "esd_peak is the largest current through the strings, most of it their junctions'"; \
+	    echo "charging current."; echo; \
+	    $(PYTHON) scripts/sweep_note.py build/protect/esd$$state.log --printed protect \
+	      --limits signoff/eskarn.toml --rows $(ESD_FIGURES) || exit 1; \
 	  done; \
 	  echo; echo "## Gain to the LNA input, pins at state 0 against state 5"; echo; \
 	  $(PYTHON) scripts/sweep_note.py build/protect/receive_off.log --printed receive_off \
@@ -301,8 +396,8 @@ long-forms: deps netlists layout model
 	@mkdir -p build/long-forms
 	@{ echo "# Long forms of the transient benches"; echo; \
 	  echo "Written by \`make long-forms\` through scripts/long_forms.py, at commit $$(git describe --always --dirty)"; \
-	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` at $(LONG_CORNER), with every"; \
-	  echo "cell from its extraction, one core a run."; echo; \
+	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/eskarn.toml\` at $(LONG_CORNER), with the chain"; \
+	  echo "on the macro's extraction, one core a run."; echo; \
 	  $(PYTHON) scripts/long_forms.py --corner $(LONG_CORNER) --jobs $(JOBS) --out build/long-forms || exit 1; \
 	} > $(LONG_NOTE).new && mv $(LONG_NOTE).new $(LONG_NOTE)
 	@cat $(LONG_NOTE)

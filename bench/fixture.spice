@@ -6,6 +6,7 @@
 * Device under test
 * ------------------------------------------------------------------------------
 .include $ROOT/spice/inductors.spice
+.include $ROOT/spice/eskarn_core.spice
 .include $ROOT/spice/eskarn.spice
 
 * ------------------------------------------------------------------------------
@@ -41,3 +42,23 @@ Ratt3 drive3 ATT3 100 noisy=0
 Ratt4 drive4 ATT4 100 noisy=0
 Ratt5 drive5 ATT5 100 noisy=0
 .ends controls
+
+* ------------------------------------------------------------------------------
+* ESD at RFIN
+* ------------------------------------------------------------------------------
+* The chip that places the macro provides RFIN's ESD. The benches that judge
+* strong tones can place one such protection, two strings of three of the
+* kit's p+ to n-well ESD diodes (20 x 10 um each) from RFIN to VSS, one for each
+* polarity. Three in series stay off at 1.2 V peak at 85 C. The strings are
+* joined to VSS only with esd=1, and otherwise float on RFIN.
+.param esd=0
+.subckt rfin_esd RFIN VSS
+XDup1   RFIN  up1   sky130_fd_pr__diode_pd2nw_05v5_esd area=200 perim=60
+XDup2   up1   up2   sky130_fd_pr__diode_pd2nw_05v5_esd area=200 perim=60
+XDup3   up2   ret   sky130_fd_pr__diode_pd2nw_05v5_esd area=200 perim=60
+XDdown1 ret   down1 sky130_fd_pr__diode_pd2nw_05v5_esd area=200 perim=60
+XDdown2 down1 down2 sky130_fd_pr__diode_pd2nw_05v5_esd area=200 perim=60
+XDdown3 down2 RFIN  sky130_fd_pr__diode_pd2nw_05v5_esd area=200 perim=60
+Vsense ret   tie   0
+Rtie   tie   VSS   {esd > 0 ? 1e-3 : 1e9}
+.ends rfin_esd

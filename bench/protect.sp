@@ -8,8 +8,11 @@ Eskarn protect bench
 * each level the peaks of M1's gate-to-source and gate-to-drain voltages and
 * the supply current are read over whole periods at the end of the level. A
 * clamping junction over a deep n-well would draw from VDD, so the supply
-* current is averaged as well. The level times and the time step are in
-* braces so that --at can restore the long form.
+* current is averaged as well. The switches that RFIN reaches (the bypass's
+* input half, section 1's series switch and its input shunt) get the same
+* peaks, read on the macro's extracted nets. With esd=1 the fixture's diode
+* strings sit on RFIN, and their peak current is read too. The level times
+* and the time step are in braces so that --at can restore the long form.
 
 .param state=0
 .param ramp=1n dwell=10n periods=8 max_step=8p
@@ -40,34 +43,97 @@ Venvelope envelope 0 pwl(0 0 {ramp} {amplitude_10dbm} {dwell} {amplitude_10dbm}
 Bemf      emf 0 V = v(envelope) * sin(2 * 3.14159265358979 * 2.45e9 * time)
 Rsource   emf rfin 50
 Rload     rfout vss 50
+Xesd      rfin vss rfin_esd
 
 .control
-save v(xdut.xamp.xlna.xcore.gate) v(xdut.xamp.xlna.xcore.casc) v(xdut.xamp.xlna.src) i(vsup)
+save v(xdut.xopen.xcore.xlna_gate) v(xdut.xopen.xcore.xlna_casc) v(xdut.xopen.src) i(vsup)
+save v(rfin) v(vssa) i(v.xesd.vsense)
+save v(xdut.xopen.xcore.xatt_gate_byp1) v(xdut.xopen.xcore.xatt_bypass)
+save v(xdut.xopen.xcore.xatt_gate_ser1) v(xdut.xopen.xcore.xatt_line1)
+save v(xdut.xopen.xcore.xatt_gate_shu1_in) v(xdut.xopen.xcore.xatt_arm1_in)
 tran $&tran_step $&tran_stop 0 $&tran_step
 
 * ------------------------------------------------------------------------------
 * Peaks and supply current at each level
 * ------------------------------------------------------------------------------
-let gate_source = abs(v(xdut.xamp.xlna.xcore.gate) - v(xdut.xamp.xlna.src))
-let gate_drain = abs(v(xdut.xamp.xlna.xcore.gate) - v(xdut.xamp.xlna.xcore.casc))
+let gate_source = abs(v(xdut.xopen.xcore.xlna_gate) - v(xdut.xopen.src))
+let gate_drain = abs(v(xdut.xopen.xcore.xlna_gate) - v(xdut.xopen.xcore.xlna_casc))
 let supply = -i(vsup)
+let esd = abs(i(v.xesd.vsense))
+
+* switches at RFIN, drain on the RFIN side
+let bypass_gate_drain = abs(v(xdut.xopen.xcore.xatt_gate_byp1) - v(rfin))
+let bypass_gate_source = abs(v(xdut.xopen.xcore.xatt_gate_byp1) - v(xdut.xopen.xcore.xatt_bypass))
+let series_gate_drain = abs(v(xdut.xopen.xcore.xatt_gate_ser1) - v(rfin))
+let series_gate_source = abs(v(xdut.xopen.xcore.xatt_gate_ser1) - v(xdut.xopen.xcore.xatt_line1))
+let shunt_gate_drain = abs(v(xdut.xopen.xcore.xatt_gate_shu1_in) - v(xdut.xopen.xcore.xatt_arm1_in))
+let shunt_gate_source = abs(v(xdut.xopen.xcore.xatt_gate_shu1_in) - v(vssa))
 
 let start_10dbm = end_10dbm - window
 let start_16dbm = end_16dbm - window
+
+* +10 dBm
 meas tran vgs_10 max gate_source from=$&start_10dbm to=$&end_10dbm
 meas tran vgd_10 max gate_drain from=$&start_10dbm to=$&end_10dbm
 meas tran idd_10 avg supply from=$&start_10dbm to=$&end_10dbm
+meas tran rfin_high_10 max v(rfin) from=$&start_10dbm to=$&end_10dbm
+meas tran rfin_low_10 min v(rfin) from=$&start_10dbm to=$&end_10dbm
+meas tran esd_10 max esd from=$&start_10dbm to=$&end_10dbm
+meas tran bypass_vgd_10 max bypass_gate_drain from=$&start_10dbm to=$&end_10dbm
+meas tran bypass_vgs_10 max bypass_gate_source from=$&start_10dbm to=$&end_10dbm
+meas tran series_vgd_10 max series_gate_drain from=$&start_10dbm to=$&end_10dbm
+meas tran series_vgs_10 max series_gate_source from=$&start_10dbm to=$&end_10dbm
+meas tran shunt_vgd_10 max shunt_gate_drain from=$&start_10dbm to=$&end_10dbm
+meas tran shunt_vgs_10 max shunt_gate_source from=$&start_10dbm to=$&end_10dbm
+let switch_vgd_10 = max(max(bypass_vgd_10, series_vgd_10), shunt_vgd_10)
+let switch_vgs_10 = max(max(bypass_vgs_10, series_vgs_10), shunt_vgs_10)
+echo "vgs_peak_10dbm_v = $&vgs_10"
+echo "vgd_peak_10dbm_v = $&vgd_10"
+let vdd_current_10dbm_ma = idd_10 * 1e3
+echo "vdd_current_10dbm_ma = $&vdd_current_10dbm_ma"
+echo "rfin_high_10dbm_v = $&rfin_high_10"
+echo "rfin_low_10dbm_v = $&rfin_low_10"
+let esd_peak_10dbm_ma = esd_10 * 1e3
+echo "esd_peak_10dbm_ma = $&esd_peak_10dbm_ma"
+echo "bypass_vgd_10dbm_v = $&bypass_vgd_10"
+echo "bypass_vgs_10dbm_v = $&bypass_vgs_10"
+echo "series_vgd_10dbm_v = $&series_vgd_10"
+echo "series_vgs_10dbm_v = $&series_vgs_10"
+echo "shunt_vgd_10dbm_v = $&shunt_vgd_10"
+echo "shunt_vgs_10dbm_v = $&shunt_vgs_10"
+echo "switch_vgd_peak_10dbm_v = $&switch_vgd_10"
+echo "switch_vgs_peak_10dbm_v = $&switch_vgs_10"
+
+* +16 dBm
 meas tran vgs_16 max gate_source from=$&start_16dbm to=$&end_16dbm
 meas tran vgd_16 max gate_drain from=$&start_16dbm to=$&end_16dbm
 meas tran idd_16 avg supply from=$&start_16dbm to=$&end_16dbm
-
-let vdd_current_10dbm_ma = idd_10 * 1e3
-let vdd_current_16dbm_ma = idd_16 * 1e3
-echo "vgs_peak_10dbm_v = $&vgs_10"
-echo "vgd_peak_10dbm_v = $&vgd_10"
-echo "vdd_current_10dbm_ma = $&vdd_current_10dbm_ma"
+meas tran rfin_high_16 max v(rfin) from=$&start_16dbm to=$&end_16dbm
+meas tran rfin_low_16 min v(rfin) from=$&start_16dbm to=$&end_16dbm
+meas tran esd_16 max esd from=$&start_16dbm to=$&end_16dbm
+meas tran bypass_vgd_16 max bypass_gate_drain from=$&start_16dbm to=$&end_16dbm
+meas tran bypass_vgs_16 max bypass_gate_source from=$&start_16dbm to=$&end_16dbm
+meas tran series_vgd_16 max series_gate_drain from=$&start_16dbm to=$&end_16dbm
+meas tran series_vgs_16 max series_gate_source from=$&start_16dbm to=$&end_16dbm
+meas tran shunt_vgd_16 max shunt_gate_drain from=$&start_16dbm to=$&end_16dbm
+meas tran shunt_vgs_16 max shunt_gate_source from=$&start_16dbm to=$&end_16dbm
+let switch_vgd_16 = max(max(bypass_vgd_16, series_vgd_16), shunt_vgd_16)
+let switch_vgs_16 = max(max(bypass_vgs_16, series_vgs_16), shunt_vgs_16)
 echo "vgs_peak_16dbm_v = $&vgs_16"
 echo "vgd_peak_16dbm_v = $&vgd_16"
+let vdd_current_16dbm_ma = idd_16 * 1e3
 echo "vdd_current_16dbm_ma = $&vdd_current_16dbm_ma"
+echo "rfin_high_16dbm_v = $&rfin_high_16"
+echo "rfin_low_16dbm_v = $&rfin_low_16"
+let esd_peak_16dbm_ma = esd_16 * 1e3
+echo "esd_peak_16dbm_ma = $&esd_peak_16dbm_ma"
+echo "bypass_vgd_16dbm_v = $&bypass_vgd_16"
+echo "bypass_vgs_16dbm_v = $&bypass_vgs_16"
+echo "series_vgd_16dbm_v = $&series_vgd_16"
+echo "series_vgs_16dbm_v = $&series_vgs_16"
+echo "shunt_vgd_16dbm_v = $&shunt_vgd_16"
+echo "shunt_vgs_16dbm_v = $&shunt_vgs_16"
+echo "switch_vgd_peak_16dbm_v = $&switch_vgd_16"
+echo "switch_vgs_peak_16dbm_v = $&switch_vgs_16"
 .endc
 .end

@@ -21,6 +21,7 @@ LONG = {
     "function": ["first_edge=30n", "bypass_dwell=25n", "dwell=25n", "max_step=4p"],
     "model":    ["first_dbm=-32", "levels=14", "dwell=10n", "max_step=4p"],
     "protect":  ["dwell=40n", "max_step=4p"],
+    "startup":  ["final_time=40u"],
 }
 
 FIGURES = {
@@ -29,9 +30,11 @@ FIGURES = {
     "model":    ["s21_error_db", "iip3_dbm", "vsat_v", "amplifier_p1db_dbm"],
     "protect":  ["vgs_peak_10dbm_v", "vgd_peak_10dbm_v", "vgs_peak_16dbm_v", "vgd_peak_16dbm_v",
                  "vdd_current_10dbm_ma", "vdd_current_16dbm_ma"],
+    "startup":  ["settle_error_pct", "supply_error_pct", "lna_error_pct", "buffer_error_pct"],
 }
 
-LOGS = {"compress": "post.log", "function": "post.log", "model": "command.log", "protect": "run.log"}
+LOGS = {"compress": "post.log", "function": "post.log", "model": "command.log", "protect": "run.log",
+        "startup": "run.log"}
 
 SHAPES = {
     "compress": ("16 levels of 10 ns from -34 dBm, 4 ps steps, 160 ns",
@@ -42,6 +45,7 @@ SHAPES = {
                  "amplifier's tone in 13 levels of 6 ns from -32 dBm, 8 ps steps, 78 ns"),
     "protect":  ("+10 and +16 dBm for 40 ns each, 4 ps steps, 80 ns",
                  "+10 and +16 dBm for 10 ns each, 8 ps steps, 20 ns"),
+    "startup":  ("final currents at 40 us, 40 us", "final currents at 20 us, 20 us"),
 }
 
 

@@ -1,14 +1,65 @@
 * ==============================================================================
-* eskarn.spice: receive front end top level
+* eskarn.spice: receive front end, the macro with inductors and well junctions
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Attenuator with its switch drivers
+* Isolated well junctions
 * ------------------------------------------------------------------------------
-* One wiring for the chain and for the attenuator's own bench. Section 1 is at
-* RFIN, and driver 1 also switches the state-0 bypass. EN low makes every
-* driver insert its section whatever its pin says, so the receiver sits in
-* state 5 while it is off.
+* Magic extracts no junction diode, so the wells that the layout draws are
+* placed here as the kit's diodes (area in um2, perimeter in um). Magic does
+* extract the wells' area capacitance, so the extraction with these diodes
+* counts the junctions' capacitance about 1.6 times. junction_share scales
+* every diode's area and perimeter to show what that costs.
+.param junction_share=1
+
+* Attenuator, summed per node as layout/atten.tcl prints them. A p-well is the
+* hole in its n-well ring, and a ring's junction to the substrate takes the
+* outer edge of its n-well.
+.subckt atten_wells PWIN DNA DNB VSSA VSSB VSSC VSS
+XDpwin PWIN DNA sky130_fd_pr__model__parasitic__diode_pw2dn area={393.0*junction_share}  perim={161.7*junction_share}
+XDpwa  VSSA DNA sky130_fd_pr__model__parasitic__diode_pw2dn area={191.2*junction_share}  perim={95.8*junction_share}
+XDpwb  VSSB DNB sky130_fd_pr__model__parasitic__diode_pw2dn area={637.5*junction_share}  perim={286.9*junction_share}
+XDpwc  VSSC DNB sky130_fd_pr__model__parasitic__diode_pw2dn area={191.2*junction_share}  perim={95.8*junction_share}
+XDdna  VSS  DNA sky130_fd_pr__model__parasitic__diode_ps2dn area={1009.7*junction_share} perim={337.6*junction_share}
+XDdnb  VSS  DNB sky130_fd_pr__model__parasitic__diode_ps2dn area={1466.0*junction_share} perim={508.5*junction_share}
+.ends atten_wells
+
+* LNA input row of layout/lna_core.tcl. The p-well is the inside of the n-well
+* ring, 106.8 x 7.8 um. The deep n-well meets the substrate over the outside of
+* that ring, 110 x 11 um, and R4 in the core ties it to VDD.
+.subckt lna_wells SRC DNW VSS
+Xpw SRC DNW sky130_fd_pr__model__parasitic__diode_pw2dn area={833.04*junction_share} perim={229.2*junction_share}
+Xps VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area={1210*junction_share}   perim={242*junction_share}
+.ends lna_wells
+
+* ------------------------------------------------------------------------------
+* Receive front end
+* ------------------------------------------------------------------------------
+* The macro with Lg, Ls and Ld. VSSRF is the package ground that the LNA
+* source's down-bonds reach, so it is the far end of Ls. In eskarn_open the
+* attenuator's output ATTOUT and Lg's outer end LGIN are apart, so the model
+* bench can excite the macro at its Lg pins.
+.subckt eskarn_open RFIN ATTOUT LGIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC
++ VSSRF
+Xcore RFIN ATTOUT lnain src tank RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC
++ pwin dna dnb dnw eskarn_core
+Xlg   LGIN lnain inductor l=5.1n q={q_lg}
+Xls   src  VSSRF inductor l={l_s}
+Xld   VDD  tank  inductor l=3.2n
+Xwa   pwin dna dnb VSSA VSSB VSSC VSS atten_wells
+Xwl   src dnw VSS lna_wells
+.ends eskarn_open
+
+.subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC VSSRF
+Xopen RFIN attout attout RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC VSSRF
++ eskarn_open
+.ends eskarn
+
+* ------------------------------------------------------------------------------
+* Cells' own benches
+* ------------------------------------------------------------------------------
+* The attenuator with its drivers, and the LNA core with its inductors, wired
+* as in the macro for the benches of the leaf cells.
 .subckt attenuator RFIN OUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC
 Xdrv1 ATT1 EN s1 p1 VDD VSS sw_driver
 Xdrv2 ATT2 EN s2 p2 VDD VSS sw_driver
@@ -16,139 +67,13 @@ Xdrv3 ATT3 EN s3 p3 VDD VSS sw_driver
 Xdrv4 ATT4 EN s4 p4 VDD VSS sw_driver
 Xdrv5 ATT5 EN s5 p5 VDD VSS sw_driver
 Xatt  RFIN OUT s1 s2 s3 s4 s5 p1 p2 p3 p4 p5 VSSA VSSB VSSC VSS VDD pwin dna dnb atten
-
-* Isolated well junctions
-* Magic extracts no junction diode, so the wells that layout/atten.tcl draws
-* are summed here per node, as its log prints them. A p-well is the hole in its
-* n-well ring (area in um2, perimeter in um). A ring's junction to the
-* substrate takes the outer edge of its n-well.
-XDpwin pwin dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=373.5  perim=156.9
-XDpwa  VSSA dna  sky130_fd_pr__model__parasitic__diode_pw2dn area=156.0  perim=87.2
-XDpwb  VSSB dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=567.2  perim=269.6
-XDpwc  VSSC dnb  sky130_fd_pr__model__parasitic__diode_pw2dn area=156.0  perim=87.2
-XDdna  VSS  dna  sky130_fd_pr__model__parasitic__diode_ps2dn area=935.8  perim=324.1
-XDdnb  VSS  dnb  sky130_fd_pr__model__parasitic__diode_ps2dn area=1323.4 perim=482.6
-
+Xwa   pwin dna dnb VSSA VSSB VSSC VSS atten_wells
 .ends attenuator
 
-* ------------------------------------------------------------------------------
-* LNA core with its lumped inductors
-* ------------------------------------------------------------------------------
-* One wiring for the chain and for the benches of the drawn LNA core and bias.
-* RETURN is the far end of Ls, and OUT the tank that Ld feeds from VDD.
 .subckt lna IN RETURN OUT IBIAS VDD VSS
-Xlg   IN    gate ind_q10 l=5.1n
+Xlg   IN    gate inductor l=5.1n q={q_lg}
 Xcore gate  src  OUT IBIAS VDD VSS dnw lna_core
-Xls   src   RETURN ind_q10 l=0.2n
-Xld   VDD   OUT  ind_q10 l=3.2n
-
-* Well junctions of the input row
-* Magic extracts no well junction, so both are placed here from the drawn wells
-* of layout/lna_core.tcl (um2 and um). The p-well is the inside of the n-well
-* ring, 106.8 x 7.8 um. The deep n-well meets the substrate over the outside of
-* that ring, 110 x 11 um, and R4 in the core ties it to VDD.
-Xpw   src   dnw  sky130_fd_pr__model__parasitic__diode_pw2dn area=833.04 perim=229.2
-Xps   VSS   dnw  sky130_fd_pr__model__parasitic__diode_ps2dn area=1210 perim=242
+Xls   src   RETURN inductor l={l_s}
+Xld   VDD   OUT  inductor l=3.2n
+Xwl   src dnw VSS lna_wells
 .ends lna
-
-* ------------------------------------------------------------------------------
-* Amplifier: LNA, buffer, bias and supply decoupling
-* ------------------------------------------------------------------------------
-* Everything of the chain after the attenuator, so that the model bench can
-* simulate it alone. VSSRF is the package ground that the LNA source's
-* down-bonds reach. Ls in lna models those bonds, so the pin is the far end of
-* Ls.
-.subckt amplifier IN RFOUT EN VDD VSS VSSRF
-
-Xlna IN VSSRF tank ilna VDD VSS lna
-
-* ------------------------------------------------------------------------------
-* Output buffer and bias
-* ------------------------------------------------------------------------------
-Xbuf  tank RFOUT ibuf VDD VSS buffer
-Xbias EN ilna ibuf VDD VSS bias
-
-* ------------------------------------------------------------------------------
-* Supply decoupling
-* ------------------------------------------------------------------------------
-* The supply bond and the decoupling resonate below 1 GHz, and the chain's
-* current returns through the VSS bond that the attenuator's junctions also
-* sit on, so an undamped resonance closes a loop round the LNA. Most of the
-* decoupling (sixty 30 x 30 um MIM units, about 110 pF) therefore sits behind
-* 2.4 ohm, and only four units hold VDD directly at 2.45 GHz.
-XCdec1  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec2  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec3  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdec4  VDD   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-XRdamp   VDD   vdamp sky130_fd_pr__res_generic_po w=20 l=1
-XCdamp1  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp2  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp3  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp4  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp5  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp6  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp7  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp8  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp9  vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp10 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp11 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp12 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp13 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp14 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp15 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp16 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp17 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp18 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp19 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp20 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp21 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp22 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp23 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp24 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp25 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp26 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp27 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp28 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp29 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp30 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp31 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp32 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp33 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp34 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp35 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp36 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp37 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp38 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp39 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp40 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp41 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp42 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp43 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp44 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp45 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp46 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp47 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp48 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp49 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp50 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp51 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp52 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp53 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp54 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp55 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp56 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp57 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp58 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp59 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdamp60 vdamp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-.ends amplifier
-
-* ------------------------------------------------------------------------------
-* Receive front end
-* ------------------------------------------------------------------------------
-.subckt eskarn RFIN RFOUT ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC VSSRF
-Xatt RFIN attout ATT1 ATT2 ATT3 ATT4 ATT5 EN VDD VSS VSSA VSSB VSSC attenuator
-Xamp attout RFOUT EN VDD VSS VSSRF amplifier
-.ends eskarn
