@@ -139,15 +139,17 @@ grounds: deps netlists layout
 # ------------------------------------------------------------------------------
 # Crossings of the ranges
 # ------------------------------------------------------------------------------
-# Each block's shortest bench once at the corners of signoff/crossings.toml.
+# Each block's shortest bench once at every corner of signoff/crossings.toml,
+# named here because the configuration's transient rows name only two.
 
 CROSSING_ROWS := atten_step_db,atten_total_db,atten_monotonic,nf_db,p1db_dbm,bias_settle_pct
 CROSSING_NOTE := doc/notes/crossings.md
+CROSSING_CORNERS := ss_cold_low_rc,ff_hot_high_rc,ss_hot_low_rc_ret100p,ss_hot_low_rc_ret500p,ff_cold_high_rc_ret100p,ff_cold_high_rc_ret500p
 
 crossings: deps netlists layout
 	@mkdir -p build
-	@signoff sim signoff/crossings.toml steps noise compress startup --samples 0 -j $(JOBS) \
-	  --out build/crossings > build/crossings.log || true
+	@signoff sim signoff/crossings.toml steps noise compress startup --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j $(JOBS) --out build/crossings > build/crossings.log || true
 	@{ echo "# Crossings of the ranges"; echo; \
 	  echo "Written by \`make crossings\` through scripts/sweep_note.py, at commit $$(git describe --always --dirty)"; \
 	  echo "on $$(date -u +%Y-%m-%d), from \`signoff sim signoff/crossings.toml\`, with the chain on"; \

@@ -58,8 +58,8 @@ tran $&tran_step $&tran_stop 0 $&tran_step
 * ------------------------------------------------------------------------------
 let gate_source = abs(v(xdut.xopen.xcore.xlna_gate) - v(xdut.xopen.src))
 let gate_drain = abs(v(xdut.xopen.xcore.xlna_gate) - v(xdut.xopen.xcore.xlna_casc))
-let supply = -i(vsup)
-let esd = abs(i(v.xesd.vsense))
+let supply = -i(vsup) * 1e3
+let esd = abs(i(v.xesd.vsense)) * 1e3
 
 * switches at RFIN, drain on the RFIN side
 let bypass_gate_drain = abs(v(xdut.xopen.xcore.xatt_gate_byp1) - v(rfin))
@@ -69,71 +69,37 @@ let series_gate_source = abs(v(xdut.xopen.xcore.xatt_gate_ser1) - v(xdut.xopen.x
 let shunt_gate_drain = abs(v(xdut.xopen.xcore.xatt_gate_shu1_in) - v(xdut.xopen.xcore.xatt_arm1_in))
 let shunt_gate_source = abs(v(xdut.xopen.xcore.xatt_gate_shu1_in) - v(vssa))
 
+* Each measure is named as its figure, since signoff reads the lines that
+* meas prints. Currents are in mA.
 let start_10dbm = end_10dbm - window
 let start_16dbm = end_16dbm - window
 
 * +10 dBm
-meas tran vgs_10 max gate_source from=$&start_10dbm to=$&end_10dbm
-meas tran vgd_10 max gate_drain from=$&start_10dbm to=$&end_10dbm
-meas tran idd_10 avg supply from=$&start_10dbm to=$&end_10dbm
-meas tran rfin_high_10 max v(rfin) from=$&start_10dbm to=$&end_10dbm
-meas tran rfin_low_10 min v(rfin) from=$&start_10dbm to=$&end_10dbm
-meas tran esd_10 max esd from=$&start_10dbm to=$&end_10dbm
-meas tran bypass_vgd_10 max bypass_gate_drain from=$&start_10dbm to=$&end_10dbm
-meas tran bypass_vgs_10 max bypass_gate_source from=$&start_10dbm to=$&end_10dbm
-meas tran series_vgd_10 max series_gate_drain from=$&start_10dbm to=$&end_10dbm
-meas tran series_vgs_10 max series_gate_source from=$&start_10dbm to=$&end_10dbm
-meas tran shunt_vgd_10 max shunt_gate_drain from=$&start_10dbm to=$&end_10dbm
-meas tran shunt_vgs_10 max shunt_gate_source from=$&start_10dbm to=$&end_10dbm
-let switch_vgd_10 = max(max(bypass_vgd_10, series_vgd_10), shunt_vgd_10)
-let switch_vgs_10 = max(max(bypass_vgs_10, series_vgs_10), shunt_vgs_10)
-echo "vgs_peak_10dbm_v = $&vgs_10"
-echo "vgd_peak_10dbm_v = $&vgd_10"
-let vdd_current_10dbm_ma = idd_10 * 1e3
-echo "vdd_current_10dbm_ma = $&vdd_current_10dbm_ma"
-echo "rfin_high_10dbm_v = $&rfin_high_10"
-echo "rfin_low_10dbm_v = $&rfin_low_10"
-let esd_peak_10dbm_ma = esd_10 * 1e3
-echo "esd_peak_10dbm_ma = $&esd_peak_10dbm_ma"
-echo "bypass_vgd_10dbm_v = $&bypass_vgd_10"
-echo "bypass_vgs_10dbm_v = $&bypass_vgs_10"
-echo "series_vgd_10dbm_v = $&series_vgd_10"
-echo "series_vgs_10dbm_v = $&series_vgs_10"
-echo "shunt_vgd_10dbm_v = $&shunt_vgd_10"
-echo "shunt_vgs_10dbm_v = $&shunt_vgs_10"
-echo "switch_vgd_peak_10dbm_v = $&switch_vgd_10"
-echo "switch_vgs_peak_10dbm_v = $&switch_vgs_10"
+meas tran vgs_peak_10dbm_v max gate_source from=$&start_10dbm to=$&end_10dbm
+meas tran vgd_peak_10dbm_v max gate_drain from=$&start_10dbm to=$&end_10dbm
+meas tran vdd_current_10dbm_ma avg supply from=$&start_10dbm to=$&end_10dbm
+meas tran rfin_high_10dbm_v max v(rfin) from=$&start_10dbm to=$&end_10dbm
+meas tran rfin_low_10dbm_v min v(rfin) from=$&start_10dbm to=$&end_10dbm
+meas tran esd_peak_10dbm_ma max esd from=$&start_10dbm to=$&end_10dbm
+meas tran bypass_vgd_10dbm_v max bypass_gate_drain from=$&start_10dbm to=$&end_10dbm
+meas tran bypass_vgs_10dbm_v max bypass_gate_source from=$&start_10dbm to=$&end_10dbm
+meas tran series_vgd_10dbm_v max series_gate_drain from=$&start_10dbm to=$&end_10dbm
+meas tran series_vgs_10dbm_v max series_gate_source from=$&start_10dbm to=$&end_10dbm
+meas tran shunt_vgd_10dbm_v max shunt_gate_drain from=$&start_10dbm to=$&end_10dbm
+meas tran shunt_vgs_10dbm_v max shunt_gate_source from=$&start_10dbm to=$&end_10dbm
 
 * +16 dBm
-meas tran vgs_16 max gate_source from=$&start_16dbm to=$&end_16dbm
-meas tran vgd_16 max gate_drain from=$&start_16dbm to=$&end_16dbm
-meas tran idd_16 avg supply from=$&start_16dbm to=$&end_16dbm
-meas tran rfin_high_16 max v(rfin) from=$&start_16dbm to=$&end_16dbm
-meas tran rfin_low_16 min v(rfin) from=$&start_16dbm to=$&end_16dbm
-meas tran esd_16 max esd from=$&start_16dbm to=$&end_16dbm
-meas tran bypass_vgd_16 max bypass_gate_drain from=$&start_16dbm to=$&end_16dbm
-meas tran bypass_vgs_16 max bypass_gate_source from=$&start_16dbm to=$&end_16dbm
-meas tran series_vgd_16 max series_gate_drain from=$&start_16dbm to=$&end_16dbm
-meas tran series_vgs_16 max series_gate_source from=$&start_16dbm to=$&end_16dbm
-meas tran shunt_vgd_16 max shunt_gate_drain from=$&start_16dbm to=$&end_16dbm
-meas tran shunt_vgs_16 max shunt_gate_source from=$&start_16dbm to=$&end_16dbm
-let switch_vgd_16 = max(max(bypass_vgd_16, series_vgd_16), shunt_vgd_16)
-let switch_vgs_16 = max(max(bypass_vgs_16, series_vgs_16), shunt_vgs_16)
-echo "vgs_peak_16dbm_v = $&vgs_16"
-echo "vgd_peak_16dbm_v = $&vgd_16"
-let vdd_current_16dbm_ma = idd_16 * 1e3
-echo "vdd_current_16dbm_ma = $&vdd_current_16dbm_ma"
-echo "rfin_high_16dbm_v = $&rfin_high_16"
-echo "rfin_low_16dbm_v = $&rfin_low_16"
-let esd_peak_16dbm_ma = esd_16 * 1e3
-echo "esd_peak_16dbm_ma = $&esd_peak_16dbm_ma"
-echo "bypass_vgd_16dbm_v = $&bypass_vgd_16"
-echo "bypass_vgs_16dbm_v = $&bypass_vgs_16"
-echo "series_vgd_16dbm_v = $&series_vgd_16"
-echo "series_vgs_16dbm_v = $&series_vgs_16"
-echo "shunt_vgd_16dbm_v = $&shunt_vgd_16"
-echo "shunt_vgs_16dbm_v = $&shunt_vgs_16"
-echo "switch_vgd_peak_16dbm_v = $&switch_vgd_16"
-echo "switch_vgs_peak_16dbm_v = $&switch_vgs_16"
+meas tran vgs_peak_16dbm_v max gate_source from=$&start_16dbm to=$&end_16dbm
+meas tran vgd_peak_16dbm_v max gate_drain from=$&start_16dbm to=$&end_16dbm
+meas tran vdd_current_16dbm_ma avg supply from=$&start_16dbm to=$&end_16dbm
+meas tran rfin_high_16dbm_v max v(rfin) from=$&start_16dbm to=$&end_16dbm
+meas tran rfin_low_16dbm_v min v(rfin) from=$&start_16dbm to=$&end_16dbm
+meas tran esd_peak_16dbm_ma max esd from=$&start_16dbm to=$&end_16dbm
+meas tran bypass_vgd_16dbm_v max bypass_gate_drain from=$&start_16dbm to=$&end_16dbm
+meas tran bypass_vgs_16dbm_v max bypass_gate_source from=$&start_16dbm to=$&end_16dbm
+meas tran series_vgd_16dbm_v max series_gate_drain from=$&start_16dbm to=$&end_16dbm
+meas tran series_vgs_16dbm_v max series_gate_source from=$&start_16dbm to=$&end_16dbm
+meas tran shunt_vgd_16dbm_v max shunt_gate_drain from=$&start_16dbm to=$&end_16dbm
+meas tran shunt_vgs_16dbm_v max shunt_gate_source from=$&start_16dbm to=$&end_16dbm
 .endc
 .end

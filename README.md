@@ -74,7 +74,52 @@ VSS, since the mixer is on the same die. Lg is 5.1 nH and Ld is 3.2 nH. The
 supply decoupling is part of the top cell: four MIM units of 30 um on VDD and
 sixty behind 2.4 ohm, which damp the supply bond's resonance.
 
-## 2 Results
+## 2 Macro
+
+The front end is delivered as one hard macro, `eskarn_core`
+(spice/eskarn_core.spice, drawn by layout/eskarn_core.tcl), 449.08 x 317.74 um.
+It holds the five cells (sw_driver five times), the supply decoupling and
+every wire between them. `make lef` writes its abstract to
+build/layout/eskarn_core.lef (CLASS BLOCK). `eskarn` is the macro with Lg, Ls
+and Ld and the kit's well diodes, which is what every bench simulates, with
+the macro from its extraction.
+
+Every pin is on metal5 at the macro's edge. The offsets below run along the
+pin's edge from the macro's lower left corner, and the inductors face the
+south edge.
+
+| Pin | Side | Layer | Offset (um) | Connects to |
+|---|---|---|---|---|
+| VSSA | south | metal5 | 56.75 to 58.75 | package ground, own bonds |
+| RFIN | south | metal5 | 67.75 to 73.75 | antenna, through the chip's ESD |
+| ATTOUT | south | metal5 | 163.35 to 168.35 | Lg, 5.1 nH |
+| VSSC | south | metal5 | 171.75 to 173.35 | package ground, own bonds |
+| VSSB | south | metal5 | 175.15 to 176.75 | package ground, own bonds |
+| DNB | south | metal5 | 183.80 to 185.40 | no connection (well bias) |
+| LNAIN | south | metal5 | 202.96 to 207.96 | far end of Lg |
+| SRC | south | metal5 | 291.92 to 315.92 | Ls, 0.2 nH, to VSSRF |
+| DNW | south | metal5 | 389.28 to 390.88 | no connection (well bias) |
+| TANK | south | metal5 | 393.88 to 396.88 | Ld, 3.2 nH, from VDD |
+| EN | west | metal5 | 27.07 to 29.17 | control |
+| ATT1..ATT5 | west | metal5 | 30.87 to 48.16, 3.8 um pitch | control |
+| PWIN | west | metal5 | 84.43 to 86.53 | no connection (well bias) |
+| DNA | west | metal5 | 90.43 to 92.53 | no connection (well bias) |
+| RFOUT | east | metal5 | 102.08 to 105.08 | mixer input, 50 ohm |
+| VSS | east | metal5 | 143.94 to 145.84 | package ground, three or more bonds |
+| VDD | east | metal5 | 147.44 to 151.94 | 1.8 V supply |
+
+The chip that places the macro provides Lg, Ls and Ld, the bonds of section 1
+with each ground on its own, the pad ring and the seal ring, and the ESD of
+every pin. RFIN swings about 1 V peak in state 5 at +10 dBm, which is the
+receive-off state while a transmitter shares the antenna, so its ESD must stay
+off there: a shunt inductor to the board ground, or diode strings of at least
+three diodes each way to VSS. Two strings of three of the kit's p+ to n-well
+ESD diodes were simulated at RFIN (datasheet section 7). A single diode to VSS
+would conduct near 19 mA peak into the substrate beside the wells. PWIN, DNA,
+DNB and DNW are the isolated wells' own nodes, biased inside, and must be left
+open.
+
+## 3 Results
 
 The table below is spec/table.md of `signoff run signoff/eskarn.toml` in the
 clean-clone CI run of commit 8337862, 2026-12-25, over the four corners of the
@@ -142,7 +187,7 @@ built yet.
 | signoff/package.toml | SIGNOFF PASS package: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
 | signoff/sw_driver.toml | SIGNOFF PASS sw_driver: 5 passed; not applicable: lef, rebuilt, goals, faults |
 
-## 3 Tools
+## 4 Tools
 
 The project needs the tools below, on PATH.
 
@@ -150,7 +195,7 @@ The project needs the tools below, on PATH.
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | xschem | netlists the leaf cells with the kit's xschemrc |
-| Magic | draws the five cells from their scripts in layout/ |
+| Magic | draws the five cells and the macro from their scripts in layout/, and writes the macro's LEF |
 | ngspice 45 | every bench |
 | OpenVAF | compiles the Verilog-A model (model/eskarn.va) for ngspice |
 | sky130A under PDK_ROOT | models, device generators and xschem symbols |
@@ -158,7 +203,7 @@ The project needs the tools below, on PATH.
 | flock (util-linux) | keeps the two lanes of `make test` from printing into each other |
 | KLayout's Python module ($PYTHON_EXE) | the layout pictures in doc/ (`make layout-png`) |
 
-## 4 Use
+## 5 Use
 
 Two commands do all the set-up, each installing the Python packages first. The
 first runs the main job, the whole chain at the typical corner, and prints its
@@ -178,26 +223,29 @@ The targets below run outside CI, and each writes its record.
 |---|---|
 | `make target` | the attenuator's state-0 output impedance and the load that matches RFIN through it, at every corner |
 | `make grounds` | sweeps VSS, VSSA, VSSB and VSSC from 0 to 0.5 nH, one at a time, at the four corners into doc/notes/grounds.md |
-| `make crossings` | each block's shortest bench at the crossings of the ranges into doc/notes/crossings.md |
-| `make layout-png` | the pictures of the drawn cells under doc/ |
+| `make crossings` | each block's shortest bench at the six crossings of the ranges into doc/notes/crossings.md |
+| `make layout-png` | the pictures of the drawn cells and the macro under doc/ |
+| `make lef` | the macro's LEF, build/layout/eskarn_core.lef (`make layout` writes it too) |
+| `make lg-q` | NF, S21 and S11 in state 0 at tt and ss_hot with Lg's Q at 10, 20 and 40, and Ls swept at the higher Q, into doc/notes/lg-q.md |
+| `make junctions` | the state-0 figures at the four corners with the well diodes as signed and halved, into doc/notes/junction-share.md |
 | `make touchstone` | the whole chain's S-parameters at every corner and state into build/touchstone/eskarn_CORNER_stateK.s2p |
 | `make plots` | the datasheet curves and their figures into doc/plots/ |
 | `make model-records` | the model bench at every corner, then the model's full compression curve and a two-tone sweep into doc/plots/ and doc/notes/model-records.md |
-| `make strong-input` | the chain's compression at RFIN in state 5, at the four corners, into doc/notes/strong-input.md |
+| `make strong-input` | the chain's compression at RFIN in state 5, at the four corners, without and with ESD diode strings at RFIN, into doc/notes/strong-input.md |
 | `make powerdown` | the supply current with EN low and with EN high, at the four corners, into doc/notes/powerdown.md |
-| `make protect` | the receive-off mode at the four corners: M1's oxide peaks and the supply current at +10 and +16 dBm with the pins at state 0 and 5, and off_error_db, into doc/notes/protect.md |
-| `make long-forms` | the shortened transient benches (compress, function, model, protect) against their long forms at tt, into doc/notes/long-forms.md |
+| `make protect` | the receive-off mode at the four corners: M1's oxide peaks, the peaks of the switches at RFIN and the supply current at +10 and +16 dBm with the pins at state 0 and 5, again with ESD diode strings at RFIN, and off_error_db, into doc/notes/protect.md |
+| `make long-forms` | the shortened transient benches (compress, function, model, protect, startup) against their long forms at tt, into doc/notes/long-forms.md |
 | `make datasheet RUN=build/signoff/eskarn` | the electrical characteristics of doc/datasheet.rst from that run's spec/values.csv (RUN_LABEL names the run when it was made at another commit) |
 
-## 5 Files
+## 6 Files
 
 The project is laid out as follows.
 
 | Path | Content |
 |---|---|
 | xschem/ | leaf cells atten, sw_driver, bias, lna_core and buffer, with the script that types out atten from its section table |
-| layout/ | Magic scripts of the five cells, the drawing procedures that they share (draw.tcl), and the picture script |
-| spice/ | top cell and lumped inductors |
+| layout/ | Magic scripts of the five cells and of the macro that places them, the drawing procedures that they share (draw.tcl), and the picture script |
+| spice/ | the macro's netlist, the top cell with its well junctions, and the lumped inductors |
 | bench/ | ngspice benches and their shared fixture; bench/model/ holds the model bench's decks |
 | model/ | Verilog-A model, its extraction from the block runs, the model bench and the model's subcircuit |
 | budget/ | budget code: pads, Friis cascade, S-parameters, Touchstone files, matching load, tone figures |
