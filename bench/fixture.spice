@@ -5,8 +5,9 @@
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
+* eskarn_core is a listed cell, which signoff supplies to every run from the
+* macro's extraction, so it is not included here.
 .include $ROOT/spice/inductors.spice
-.include $ROOT/spice/eskarn_core.spice
 .include $ROOT/spice/eskarn.spice
 
 * ------------------------------------------------------------------------------

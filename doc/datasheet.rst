@@ -468,7 +468,7 @@ simulated from their extracted layouts with the lumped inductors attached.
 
 .. electrical-characteristics: end
 
-The block above is filled from the release run of section 14, by
+The block above is filled from the release run of section 15, by
 ``make datasheet``.
 
 6 Operating modes
@@ -513,10 +513,10 @@ available at RFIN and takes the largest magnitude of M1's gate-to-source and
 gate-to-drain voltages, and the supply current, over the last 8 periods of
 each level. The receive_off testbench compares the gain from RFIN to the LNA
 input with the pins at state 0 and at state 5. The figures below are from
-``make protect`` (note Receive-off records, at commit 8095874, whose tree then
-differed only in documents), with every cell from its extracted layout. The
-pins at state 0 and at state 5 gave the same peaks to three digits at every
-corner, so one set is given.
+``make protect`` (note Receive-off records, at commit ba36378, whose tree then
+differed only in the notes that the same make run had written), with the chain
+on the macro's extraction. The pins at state 0 and at state 5 gave the same
+peaks to three digits at every corner, so one set is given.
 
 .. list-table::
    :header-rows: 1
@@ -530,30 +530,30 @@ corner, so one set is given.
      - Supply current, +16 dBm (uA)
      - off_error_db (dB)
    * - tt
-     - 0.183
+     - 0.178
      - 1.34
-     - 0.253
+     - 0.245
      - 1.38
      - 1.9
-     - 0.0007
+     - 0.0008
    * - ss_hot
-     - 0.096
+     - 0.090
      - 1.30
-     - 0.166
+     - 0.152
      - 1.33
-     - 2.8
+     - 3.1
      - 0.0009
    * - ss_cold
-     - 0.349
+     - 0.345
      - 0.88
-     - 0.418
+     - 0.407
      - 0.92
      - 1.3
      - 0.0006
    * - ff_cold
-     - 0.294
+     - 0.292
      - 1.34
-     - 0.364
+     - 0.359
      - 1.39
      - 1.2
      - 0.0006
@@ -565,11 +565,116 @@ while ``off_error_db`` holds the gain difference within 0.5 dB (section 5).
 The gate-to-drain peak is mostly the unbiased stage's DC, since M1's drain
 sits about a threshold below VDD and the tone at the gate is 30 dB down. The
 supply current is the larger of the two pin states, and at +10 dBm it stays
-under 0.5 uA in magnitude at every corner. Before the drivers took EN, the
+under 0.6 uA in magnitude at every corner. Before the drivers took EN, the
 pins at state 0 put 2.56 V gate to drain at +10 dBm and 3.18 V at +16 dBm on
 M1 at tt, and the tone turned M1 on so that the chain drew 12 to 19 mA
 (doc/notes/receive-off-mode.md). The model of section 13 leaves out this
 mode.
+
+The switches that RFIN's swing reaches get the same peaks in the same runs:
+the bypass's input half (MBYP1), section 1's series switch (MSER1) and its
+input shunt (MSHU1_IN), each with its drain on RFIN's side. The table below
+gives the larger of the two pin states, gate to drain and gate to source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 15 15 15 14 14
+
+   * - Corner
+     - MBYP1, +10 dBm (V)
+     - MSER1, +10 dBm (V)
+     - MSHU1_IN, +10 dBm (V)
+     - MBYP1, +16 dBm (V)
+     - MSER1, +16 dBm (V)
+     - MSHU1_IN, +16 dBm (V)
+   * - tt
+     - 0.57 and 0.50
+     - 0.38 and 0.05
+     - 1.86 and 1.92
+     - 1.13 and 0.80
+     - 0.74 and 0.25
+     - 1.93 and 2.03
+   * - ss_hot
+     - 0.64 and 0.56
+     - 0.42 and 0.06
+     - 1.71 and 1.76
+     - 1.31 and 0.89
+     - 0.85 and 0.38
+     - 1.80 and 1.90
+   * - ss_cold
+     - 0.58 and 0.51
+     - 0.40 and 0.05
+     - 1.68 and 1.74
+     - 1.17 and 0.89
+     - 0.78 and 0.26
+     - 1.77 and 1.85
+   * - ff_cold
+     - 0.50 and 0.43
+     - 0.34 and 0.03
+     - 2.02 and 2.07
+     - 0.95 and 0.71
+     - 0.64 and 0.14
+     - 2.05 and 2.16
+
+The series switches are off with EN low, and their peaks stay near half of
+RFIN's swing. MSHU1_IN is on, with its gate at VDD through its gate resistor
+and its source on VSSA, so its gate-to-source voltage is the supply plus the
+swing of VSSA's bond and of the gate, 0.09 to 0.14 V above VDD at +10 dBm and
+up to 0.23 V at +16 dBm. At ff_cold the supply alone (1.98 V, the top of its
+range) exceeds the 1.95 V up to which the kit's 1.8 V transistors are
+modelled, as it does across every switch and gate that is on there. No row of
+the specification covers these peaks.
+
+With the ESD strings of section 14.3 at RFIN (``esd=1``, same note and run),
+RFIN's swing and M1's peaks are as below, with the pins at state 0 and at
+state 5 alike to three digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 14 14 14 14
+
+   * - Corner
+     - RFIN at +10 dBm (V)
+     - RFIN at +16 dBm (V)
+     - String current peak, +10 dBm (mA)
+     - String current peak, +16 dBm (mA)
+     - M1 gate-drain, +10 dBm (V)
+     - M1 gate-drain, +16 dBm (V)
+   * - tt
+     - -0.97 to +0.98
+     - -1.71 to +1.91
+     - 2.40
+     - 4.96
+     - 1.34
+     - 1.38
+   * - ss_hot
+     - -1.06 to +1.07
+     - -1.82 to +2.10
+     - 3.04
+     - 6.14
+     - 1.30
+     - 1.33
+   * - ss_cold
+     - -1.01 to +1.02
+     - -1.81 to +1.99
+     - 2.43
+     - 4.89
+     - 0.88
+     - 0.92
+   * - ff_cold
+     - -0.88 to +0.88
+     - -1.57 to +1.68
+     - 1.82
+     - 3.73
+     - 1.34
+     - 1.39
+
+Without the strings RFIN swings -0.98 to +0.99 V at tt and -1.07 to +1.09 V at
+ss_hot, so at +10 dBm the strings take about 0.01 V off the peaks, and the
+current through them is the charging current of their junctions (about
+0.08 pF for each string). At +16 dBm the current doubles with the swing, as
+a capacitance's does, and RFIN's peaks move by at most 0.04 V, so the strings
+barely conduct even there. M1's peaks move by less than 1 mV.
 
 6.3 Power-up and EN edges
 -------------------------
@@ -582,7 +687,7 @@ of the power row (section 10).
 Each driver passes an EN edge to its SER and SHU outputs within 0.40 to
 0.70 ns (from EN's mid-point to the outputs', into driver 1's load of three
 gate resistors on each output), and each output's 10 to 90 % edge takes 0.22
-to 0.30 ns, in the sw_driver testbench of the CI run of section 14 (extracted
+to 0.30 ns, in the sw_driver testbench of the CI run of section 15 (extracted
 layout, ff_cold fastest and ss_cold slowest). The switches then follow through
 their gate resistors, as on a change of the pins: the bypass's gates have a
 time constant of about 12 ns, and a change of state settles within about
@@ -838,48 +943,101 @@ ff_cold (design review table, section 5, findings E1 to E3).
 =========================
 
 Each block's shortest testbench was run once at the crossings of the
-specification's ranges, with atten, lna_core and bias from their extracted
-layouts (``make crossings``, recorded in the note Crossings of the ranges at
-commit db0b306, 2026-12-24). ss_cold_low_rc is ss at 1.62 V and -40 C with low
-resistors and capacitors, and ff_hot_high_rc is ff at 1.62 V and 85 C with
-high ones. signoff/crossings.toml holds the same figures as rows, which CI
-runs. The worst figures are given below, and each meets the specification's
-limit.
+specification's ranges, with the chain on the macro's extraction (``make
+crossings``, note Crossings of the ranges, at commit ba36378, whose tree then
+differed only in the notes that the same make run had written).
+ss_cold_low_rc is ss at 1.62 V and -40 C with low resistors and capacitors,
+and ff_hot_high_rc is ff at 1.62 V and 85 C with high ones. The steps follow
+the ratio of a switch's on-resistance to its arm, which is largest with slow,
+hot transistors and low poly, so four more crossings run slow transistors at
+1.62 V and 85 C with low passives (ss_hot_low) and fast transistors at 1.98 V
+and -40 C with high passives (ff_cold_high), each with VSSA, VSSB and VSSC
+together at 0.1 nH (ret100p) and at 0.5 nH (ret500p). signoff/crossings.toml
+holds the same figures as rows, which CI runs, the two transient rows at the
+first two crossings. The figures are given below, and each meets the
+specification's limit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 10 10 10 10 10 10 10 8
 
    * - Figure
      - ss_cold_low_rc
      - ff_hot_high_rc
+     - ss_hot_low, ret100p
+     - ss_hot_low, ret500p
+     - ff_cold_high, ret100p
+     - ff_cold_high, ret500p
      - Limit
      - Unit
-   * - Worst gain step
-     - 5.69
+   * - Least gain step
+     - 5.87
+     - 5.90
+     - 5.33
+     - 5.55
+     - 5.46
+     - 5.52
+     - 5 to 7
+     - dB
+   * - Largest gain step
+     - 6.09
+     - 6.38
+     - 6.36
      - 6.44
+     - 6.60
+     - 6.72
      - 5 to 7
      - dB
    * - Total attenuation
-     - 29.1
-     - 29.9
+     - 29.8
+     - 30.4
+     - 28.3
+     - 29.7
+     - 30.9
+     - 32.1
      - at least 28
      - dB
    * - Noise figure, state 0
-     - 2.77
-     - 3.87
+     - 2.93
+     - 4.02
+     - 4.29
+     - 4.37
+     - 2.03
+     - 2.06
      - at most 6
      - dB
    * - Input P1dB, state 0
-     - -15.8
-     - -15.3
+     - -16.4
+     - -15.5
+     - -16.0
+     - -16.0
+     - -20.4
+     - -20.4
      - at least -24
      - dBm
    * - Start-up settling error
-     - 0.00297
-     - 0.00552
+     - 0.00057
+     - 0.0018
+     - 0.00033
+     - 0.00033
+     - 0.0019
+     - 0.0019
      - at most 5
      - %
+
+Before the sections were resized, a scratch copy of the tree gave a total of
+27.45 dB at ss_hot_low with the returns at 0.1 nH, with steps 2 to 5 at 5.17
+to 5.29 dB, and a largest step of 6.91 dB at ff_cold_high with the returns at
+0.5 nH (design review table, section 7, finding X6). The series switches went
+from 75 to 100 um and the shunt switches of sections 2 to 5 from 20 to 30 um,
+each section's pad was set again with the switches' on-resistance at tt in
+its shunt leg, and each shunt leg stays about 80 % poly
+(doc/notes/crossing-ratio.md). The wider switches cost state-0 loss, which
+is now 1.17 dB at ss_hot against the 1.5 dB of the attenuator's own row, and
+the noise figure at ss_hot rose from 4.40 to 4.6 dB. The margins left at the
+crossings are about 0.3 dB each: the total at ss_hot_low with light returns
+and the largest step at ff_cold_high with heavy returns, where the returns'
+bonds move steps 3 to 5 by 0.3 to 0.6 dB whatever the switch sizes.
 
 10 Power-down current
 =====================
@@ -926,9 +1084,11 @@ No row of the specification covers the power-down current.
 ===========
 
 The startup testbench ramps VDD and EN together over 10 us and compares three
-currents at 12 us against their values at 40 us: the supply current, M1's
+currents at 12 us against their values at 20 us: the supply current, M1's
 current through VSSRF, and the supply current less M1's, which is the buffer's
-follower with the bias. It prints the worst of the three errors, and it prints
+follower with the bias. Every current has settled to a few parts in 1e5 by
+16 us, and the 40 us form that was signed before gave the same figures
+(doc/notes/long-forms.md). It prints the worst of the three errors, and it prints
 no figure when the final supply current is below half of its 13.3 mA budget,
 so a reference that never starts fails. In the run of section 5 (extracted
 core) the error stays far below the specification's limit of 5 % at every
@@ -1169,7 +1329,251 @@ state 5.
    Tones and third-order products of the two-tone sweep in state 0, from the
    model (``make model-records`` at commit 94e3ca4).
 
-14 Sign-off
+14 Macro and integration
+========================
+
+14.1 Macro
+----------
+
+The front end is delivered as one hard macro, ``eskarn_core``, of 449.08 x
+317.74 um (142,691 um2). It holds the five cells (sw_driver five times), the
+supply decoupling (four 30 um MIM units on VDD, sixty behind the 2.4 ohm
+damping resistor) and every wire between them, and every testbench simulates
+its extraction with the lumped inductors and the well diodes attached. ``make
+lef`` writes its abstract (CLASS BLOCK, build/layout/eskarn_core.lef). The
+attenuator lies along the south edge with its line running west to east, the
+LNA core beside it and the buffer at the east end, the five drivers west of
+the attenuator and the decoupling bank above the cell row.
+
+.. image:: layout_eskarn_core.png
+   :width: 90%
+
+Every pin is on metal5 at the macro's edge, and the inductors face the south
+edge. The offsets run along each pin's edge from the macro's lower left
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 24 42
+
+   * - Pin
+     - Side
+     - Layer
+     - Offset (um)
+     - Connects to
+   * - VSSA
+     - south
+     - metal5
+     - 56.75 to 58.75
+     - package ground, own bonds
+   * - RFIN
+     - south
+     - metal5
+     - 67.75 to 73.75
+     - antenna, through the chip's ESD (section 14.3)
+   * - ATTOUT
+     - south
+     - metal5
+     - 163.35 to 168.35
+     - Lg, 5.1 nH
+   * - VSSC
+     - south
+     - metal5
+     - 171.75 to 173.35
+     - package ground, own bonds
+   * - VSSB
+     - south
+     - metal5
+     - 175.15 to 176.75
+     - package ground, own bonds
+   * - DNB
+     - south
+     - metal5
+     - 183.80 to 185.40
+     - no connection (well bias)
+   * - LNAIN
+     - south
+     - metal5
+     - 202.96 to 207.96
+     - far end of Lg
+   * - SRC
+     - south
+     - metal5
+     - 291.92 to 315.92
+     - Ls, 0.2 nH, to VSSRF
+   * - DNW
+     - south
+     - metal5
+     - 389.28 to 390.88
+     - no connection (well bias)
+   * - TANK
+     - south
+     - metal5
+     - 393.88 to 396.88
+     - Ld, 3.2 nH, from VDD
+   * - EN
+     - west
+     - metal5
+     - 27.07 to 29.17
+     - control
+   * - ATT1..ATT5
+     - west
+     - metal5
+     - 30.87 to 48.16, 3.8 um pitch
+     - control
+   * - PWIN
+     - west
+     - metal5
+     - 84.43 to 86.53
+     - no connection (well bias)
+   * - DNA
+     - west
+     - metal5
+     - 90.43 to 92.53
+     - no connection (well bias)
+   * - RFOUT
+     - east
+     - metal5
+     - 102.08 to 105.08
+     - mixer input, 50 ohm
+   * - VSS
+     - east
+     - metal5
+     - 143.94 to 145.84
+     - package ground, three or more bonds
+   * - VDD
+     - east
+     - metal5
+     - 147.44 to 151.94
+     - 1.8 V supply
+
+PWIN, DNA, DNB and DNW are the isolated wells' own nodes, biased inside the
+macro through resistors of about 20 kohm, and must be left open. The macro's
+own wiring adds 10 to 12 fF to RFIN, ATTOUT and TANK and 1 to 5 fF to LNAIN,
+SRC and RFOUT (note Drawing the front end macro, section 3). At tt in state 0
+the chain on the macro's extraction gives S21 of 16.46 dB and S11 of
+-15.2 dB, against 16.48 and -15.5 dB with the cells' own extractions joined by
+the netlist alone.
+
+The chip that places the macro provides Lg, Ls and Ld, the bonds of section 3
+with each ground on its own bonds, the pad ring and seal ring, and the ESD of
+every pin.
+
+14.2 Lg's quality factor
+------------------------
+
+Lg is the integrator's inductor, and every figure of this datasheet takes it
+at a Q of 10 at 2.45 GHz, with its series loss as thermal noise. The table
+below gives what a better inductor buys in state 0 (``make lg-q``, note Lg's
+quality factor, at commit e244e8e, whose tree then differed only in the notes
+that the same make run had written).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 20 20 20
+
+   * - Corner
+     - Lg's Q
+     - Ls (nH)
+     - NF (dB)
+     - S21 (dB)
+     - S11, 2.4 to 2.5 GHz (dB)
+   * - tt
+     - 10
+     - 0.2
+     - 3.29
+     - 16.5
+     - -15.2
+   * - tt
+     - 20
+     - 0.2
+     - 2.60
+     - 17.3
+     - -13.0
+   * - tt
+     - 40
+     - 0.2
+     - 2.22
+     - 17.8
+     - -11.5
+   * - ss_hot
+     - 10
+     - 0.2
+     - 4.63
+     - 14.9
+     - -14.6
+   * - ss_hot
+     - 20
+     - 0.2
+     - 3.82
+     - 15.8
+     - -13.4
+   * - ss_hot
+     - 40
+     - 0.2
+     - 3.37
+     - 16.3
+     - -12.2
+   * - tt
+     - 20
+     - 0.25
+     - 2.64
+     - 16.9
+     - -15.1
+   * - tt
+     - 40
+     - 0.3
+     - 2.31
+     - 16.9
+     - -16.0
+   * - ss_hot
+     - 20
+     - 0.25
+     - 3.87
+     - 15.5
+     - -14.6
+   * - ss_hot
+     - 40
+     - 0.3
+     - 3.47
+     - 15.7
+     - -15.0
+
+A higher Q lowers Lg's series resistance, which is part of the real input
+impedance that Ls and M1 set, so S11 rises towards -11.5 dB at a Q of 40 with
+Ls at 0.2 nH. Ls of 0.25 nH at a Q of 20 and 0.3 nH at a Q of 40 restore the
+match of a Q of 10 at both corners, and keep most of the noise figure's gain
+(2.64 and 2.31 dB at tt against 3.29 dB). Ls stands for the LNA source's
+down-bonds, so it is changed by the number or the length of those bonds.
+
+14.3 ESD at RFIN
+----------------
+
+RFIN swings about 1 V peak at +10 dBm in state 5, the receive-off state while a
+transmitter shares the antenna (section 7), so RFIN's ESD must stay off at
+1.2 V peak over temperature. A shunt inductor from RFIN to the board ground
+does, and so do strings of at least three diodes in series each way from RFIN
+to VSS. A single diode to VSS would conduct near 19 mA peak at +10 dBm at
+ss_hot (design review table, section 7, finding X8, by hand). Two strings of
+three of the kit's p+ to n-well ESD diodes (sky130_fd_pr__diode_pd2nw_05v5_esd,
+20 x 10 um each) were placed at RFIN in the strong-input and protect
+testbenches (``esd=1``), and sections 6.2 and 7 give their figures.
+
+14.4 Well junctions
+-------------------
+
+Magic extracts no junction diode, so the p-well to deep n-well and deep n-well
+to substrate junctions are placed above the macro as the kit's diodes, sized
+from the drawn wells. Magic does extract the wells' linear area capacitance,
+so the extracted chain counts the junction capacitance about 1.6 times. The
+diodes stay, because they carry the bias dependence and the forward paths.
+One run with every diode's area and perimeter halved (``make junctions``, note
+Well junctions counted twice, at commit e244e8e, whose tree then differed only
+in the notes that the same make run had written) moved NF by at most 0.03 dB,
+S21 by at most 0.1 dB and S11 by at most 0.2 dB at the four corners in state 0,
+so the double count costs the figures of this datasheet no more than that.
+
+15 Sign-off
 ===========
 
 The tables of sections 5, 8.1 and 13.3 come from the clean-clone CI run of

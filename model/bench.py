@@ -2,6 +2,7 @@
 # bench.py: model bench, block runs against the whole chain
 # ==============================================================================
 
+import argparse
 import math
 import os
 import subprocess
@@ -95,13 +96,18 @@ def amplifier(runner):
                                          ["v(in)", "v(rfout)", "v(vss)"]))
 
     names = [f"amplifier_{kind}_{run}.dat" for run in (1, 2, 3, 4) for kind in ("gain", "noise")]
-    runner.run("amplifier_noise.sp", names + ["amplifier_compress.dat"])
+    runner.run("amplifier_noise.sp", names)
     runs = []
     for run, source in enumerate(NOISE_SOURCES, start=1):
         density = value(runner, f"amplifier_noise_{run}.dat", "onoise_spectrum").real ** 2
         runs.append((source, density, value(runner, f"amplifier_gain_{run}.dat", "transfer")))
+    return z, runs
+
+
+def amplifier_tone(runner):
+    runner.run("amplifier_tone.sp", ["amplifier_compress.dat"])
     _, p1db = cli.compression_point(runner.path("amplifier_compress.dat"), PERIODS)
-    return z, runs, p1db
+    return p1db
 
 
 # ------------------------------------------------------------------------------
@@ -139,7 +145,11 @@ def chain(runner):
 # Entry point
 # ------------------------------------------------------------------------------
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench: block runs, model, transistors")
+    parser.add_argument("--small-signal", action="store_true",
+                        help="S21 and noise only, without the amplifier's stepped tone")
+    args = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
         missing = [name for name in names if not os.environ.get(name)]
@@ -153,7 +163,7 @@ def main():
 
         # blocks and parameters
         atten_z = attenuator(runner)
-        amp_z, noise_runs, amp_p1db = amplifier(runner)
+        amp_z, noise_runs = amplifier(runner)
         atten_card = extract.attenuator_parameters(atten_z)
         amp_card = extract.amplifier_parameters(amp_z)
         amp_card.update(extract.noise_parameters(noise_runs))
@@ -171,24 +181,28 @@ def main():
                 raise DataError(f"state {state}: the simulated model gives {sparam.db(model_s21[state]):.3f} dB, "
                                 f"its matrices {sparam.db(expected):.3f} dB")
 
-        # tanh limit from the stage's own compression
-        amp_card["vsat"] = extract.saturation(amp_p1db, trial_p1db)
-        write_cards(runner, corner, atten_card, amp_card)
         chain_s21 = chain(runner)
-        model_p1db, iip3 = behaviour_tone(runner)
+
+        # tanh limit from the stage's own compression
+        if not args.small_signal:
+            amp_p1db = amplifier_tone(runner)
+            amp_card["vsat"] = extract.saturation(amp_p1db, trial_p1db)
+            write_cards(runner, corner, atten_card, amp_card)
+            model_p1db, iip3 = behaviour_tone(runner)
     except (DataError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     for state in extract.STATES:
         show("s21_error_db", abs(sparam.db(model_s21[state]) - sparam.db(chain_s21[state])))
-    show("iip3_dbm", iip3)
     for state in extract.STATES:
         show(f"state{state}_model_s21_db", sparam.db(model_s21[state]))
         show(f"state{state}_chain_s21_db", sparam.db(chain_s21[state]))
     show("model_nf_db", model_nf)
-    show("model_p1db_dbm", model_p1db)
     show("amplifier_nf_db", extract.noise_figure_db(amp_card))
-    show("amplifier_p1db_dbm", amp_p1db)
-    show("vsat_v", amp_card["vsat"])
+    if not args.small_signal:
+        show("iip3_dbm", iip3)
+        show("model_p1db_dbm", model_p1db)
+        show("amplifier_p1db_dbm", amp_p1db)
+        show("vsat_v", amp_card["vsat"])
     return 0

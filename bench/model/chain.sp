@@ -9,6 +9,7 @@ Eskarn model bench: whole chain
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param state=0
+.csparam high={vdd}
 .include $ROOT/bench/fixture.spice
 
 * ------------------------------------------------------------------------------
@@ -35,9 +36,13 @@ set wr_vecnames
 option numdgt=12
 save v(rfin) v(rfout) v(vss)
 
+* The pins are altered in place, because a reset reads the whole front end
+* again.
 foreach state 0 1 2 3 4 5
-  alterparam state = $state
-  reset
+  foreach pin 1 2 3 4 5
+    let level = $&high * ($state >= $pin)
+    alter @v.xctl.vatt{$pin}[dc] = level
+  end
   ac lin 1 2.45g 2.45g
   let port2 = v(rfout) - v(vss)
   wrdata chain_{$state}.dat v(rfin) port2
