@@ -14,9 +14,11 @@ impedance hold over temperature. Every switch of the attenuator and the LNA's
 input pair sit in isolated p-wells over deep n-wells, so no signal junction
 rests on the substrate and every row holds over the package's ground range
 (section 8). Every block is built from the kit's devices (nfet_01v8,
-pfet_01v8, res_generic_po, res_high_po and cap_mim_m3_1). Lg (5.1 nH), Ls
-(0.2 nH) and Ld (3.2 nH) are lumped inductors with a Q of 10 at 2.45 GHz,
-placed outside the drawn core and attached in every simulation.
+pfet_01v8, res_generic_po, res_high_po and cap_mim_m3_1), and the five cells
+are placed and wired in one drawn macro, eskarn_core (section 14), whose
+extraction every testbench simulates. Lg (5.1 nH), Ls (0.2 nH) and Ld
+(3.2 nH) are lumped inductors with a Q of 10 at 2.45 GHz, placed outside the
+macro and attached in every simulation.
 
 .. code-block:: text
 
@@ -68,7 +70,8 @@ section whatever its pin says, so the IP sits in state 5 (section 6).
 2 Pins
 ======
 
-The top cell ``eskarn`` has the pins below.
+The top cell ``eskarn``, the macro of section 14 with its inductors, has the
+pins below. RFIN's ESD is the integrator's (section 14.3).
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +156,7 @@ ss_hot and ff_cold.
      - 0.2 nH (Ls)
      - as in the testbenches, since Ls sets the input match
 
-The supply decoupling is part of the top cell: four 30 um MIM units hold VDD
+The supply decoupling is part of the macro: four 30 um MIM units hold VDD
 directly, and sixty more sit behind 2.4 ohm to damp the resonance of the supply
 bond.
 
@@ -702,9 +705,9 @@ The attenuator protects the LNA from strong inputs, and its own limit is the
 chain's input 1 dB compression point in state 5. The strong_input testbench
 steps a 2.45 GHz tone by 1 dB every 10 ns from -6 to +16 dBm available at
 RFIN, and the compression point is found as for the chain's row in state 0
-(``make strong-input``, note Strong input at commit db0b306, 2026-12-24, whose
-tree then differed only in generated notes, with atten, lna_core and bias from
-their extracted layouts). The figures at each corner are given below.
+(``make strong-input``, note Strong input, at commit e244e8e, whose tree then
+differed only in the notes that the same make run had written, with the chain
+on the macro's extraction). The figures at each corner are given below.
 
 .. list-table::
    :header-rows: 1
@@ -717,26 +720,26 @@ their extracted layouts). The figures at each corner are given below.
      - RFIN at +16 dBm (V)
    * - tt
      - 13.9
-     - -13.7
+     - -14.1
      - -0.98 to +0.99
-     - -1.65 to +1.91
+     - -1.70 to +1.90
    * - ss_hot
-     - 13.3
-     - -14.9
+     - 13.7
+     - -15.7
      - -1.07 to +1.09
-     - -1.75 to +2.14
+     - -1.80 to +2.12
    * - ss_cold
      - 12.9
-     - -15.5
+     - -16.0
      - -1.02 to +1.03
-     - -1.77 to +1.99
+     - -1.82 to +1.98
    * - ff_cold
-     - 13.0
-     - -12.3
+     - 12.5
+     - -12.4
      - -0.88 to +0.88
-     - -1.55 to +1.67
+     - -1.59 to +1.67
 
-The strong-input limit is therefore +12.9 dBm at RFIN, set at ss_cold. RFIN's
+The strong-input limit is therefore +12.5 dBm at RFIN, set at ff_cold. RFIN's
 swing at +10 dBm is symmetric at every corner, so no junction on the line
 clamps it. The p-well of the bypass's input half and of section 1 is tied to
 VSSA through about 20 kohm and follows the line (design review table, section
@@ -745,6 +748,12 @@ near -0.8 to -1.0 V and the limit was +8.56 dBm at ss_hot. Between +10 and
 +16 dBm the peaks pass the 1.95 V up to which the kit's models are valid
 (section 4.2) at ss_hot and ss_cold, so the figures at the top of the sweep are
 extrapolations of the models. States 1 to 4 were not run at these levels.
+
+The same make run repeated the sweep with the ESD strings of section 14.3 at
+RFIN (``esd=1``). The compression point moved by at most 0.1 dB (12.8 dBm at
+ss_cold), RFIN's swing at +10 dBm by at most 0.02 V, and the strings' peak
+current, nearly all of it their junctions' charging current, was 1.8 to
+3.0 mA at +10 dBm and 3.7 to 6.2 mA at +16 dBm.
 
 8 Package range
 ===============

@@ -443,8 +443,9 @@ pads, gave five cases. Each held and changed the plan before it was built.
 
 Revision 4 of the front end and the first plan of the differential receive
 path were read by hand and checked against the CI run of the package range.
-Each case changed a plan, and no limit was eased. None of them is built yet,
-and each part stands in signoff/pending.
+Each case changed a plan, and no limit was eased. X6 to X8 are built with the
+drawn macro, and the last column names the runs that cover them. The others
+are not built yet, and each part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -494,23 +495,37 @@ and each part stands in signoff/pending.
      - serious
      - Crossings at both temperature ends and both ends of the returns'
        range, and sections resized for the ratio of switch to arm
-       resistance.
-     - not built yet (``crossings_x6``)
+       resistance: series switches from 75 to 100 um, shunt switches of
+       sections 2 to 5 from 20 to 30 um, pads set again.
+     - signoff/crossings.toml in the CI run of CIRUN: atten_total_db
+       28.3 dB at ss_hot_low_rc_ret100p, atten_step_db 5.33 to 6.72 dB
+       over the six crossings, the largest at ff_cold_high_rc_ret500p,
+       atten_monotonic met; ``make crossings`` at ba36378
+       (doc/notes/crossing-ratio.md holds the attempts)
    * - X7
      - A listed macro hides its leaves' layouts from the model's block runs
        and from the layout faults.
      - serious
-     - Block runs from the same extraction as the chain, and the macro's
-       GDS built from the leaves'.
-     - not built yet (``eskarn_core``)
+     - Block runs from the same extraction as the chain: the model bench
+       excites eskarn_open at its Lg pins, each run with the whole macro.
+       The macro's GDS depends on every leaf's GDS in the Makefile.
+     - model_s21_error_db in the CI run of CIRUN, MODELERR dB at worst in
+       every state at the four corners; the faults dead_startup and
+       lna_source_via caught through the macro in the same run
+       (doc/notes/model-macro.md)
    * - X8
      - One ESD diode to VSS at RFIN would conduct about 19 mA peak at
        +10 dBm in the receive-off state at ss_hot.
      - serious
-     - The pin table states the ESD that RFIN tolerates, and the
-       strong-input and protect records are repeated with a kit diode
-       string.
-     - not built yet (``rfin_esd``)
+     - The pin table states the ESD that RFIN tolerates (a shunt inductor,
+       or strings of at least three diodes each way), and the strong-input
+       and protect records are repeated with two strings of three of the
+       kit's p+ to n-well ESD diodes.
+     - ``make strong-input`` at e244e8e and ``make protect`` at ba36378
+       with esd=1: RFIN -1.06 to +1.07 V at +10 dBm at ss_hot, string
+       current at most 3.0 mA peak, nearly all of it junction charging,
+       M1's peaks within 1 mV of the runs without the strings (datasheet
+       sections 6.2, 7 and 14.3)
    * - X9 to X14
      - The model's one tanh under-states the chain's IIP3 by 1.3 to 5.4 dB,
        and a fit to the chain's own two-tone would be a check that cannot

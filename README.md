@@ -8,11 +8,13 @@ replica of its input device, so gm and the real part of the input impedance hold
 over temperature. Every switch of the attenuator and the LNA's input pair sit in
 isolated p-wells over deep n-wells, so no signal junction rests on the substrate
 and the chain holds its rows over the package's whole ground range. Every block
-is transistors on the kit's devices, and all five cells are drawn. With EN low
+is transistors on the kit's devices, all five cells are drawn, and they are
+placed and wired in one drawn macro, eskarn_core, whose extraction every bench
+simulates. With EN low
 the IP is off: every bias current stops and the drivers insert all five
 sections whatever the pins say, so a transmitter that shares the antenna reaches
 M1's gate 30 dB down. Lg, Ls and Ld are lumped inductors with a Q of 10, placed
-outside the core. The datasheet is doc/datasheet.rst.
+outside the macro. The datasheet is doc/datasheet.rst.
 
 ```
            ATT1..ATT5    EN
@@ -40,7 +42,8 @@ switches the bypass.
 
 ## 1 Pins
 
-The top cell `eskarn` (spice/eskarn.spice) has the pins below.
+The top cell `eskarn` (spice/eskarn.spice), the macro with its inductors, has the
+pins below.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -71,7 +74,7 @@ from 0.1 to 0.5 nH, and `make grounds` sweeps each bond alone.
 
 RFIN is referred to the board ground, since the antenna is off chip, and RFOUT to
 VSS, since the mixer is on the same die. Lg is 5.1 nH and Ld is 3.2 nH. The
-supply decoupling is part of the top cell: four MIM units of 30 um on VDD and
+supply decoupling is part of the macro: four MIM units of 30 um on VDD and
 sixty behind 2.4 ohm, which damp the supply bond's resonance.
 
 ## 2 Macro
