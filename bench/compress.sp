@@ -11,7 +11,7 @@ Eskarn compress bench
 * long form (make long-forms).
 
 .param state=0
-.param first_dbm=-32 step_db=2 levels=13 dwell=6n max_step=8p
+.param first_dbm=-32 step_db=2 levels=13 dwell=6n max_step=10p
 .csparam tran_stop={levels * dwell}
 .csparam tran_step={max_step}
 .include $ROOT/bench/fixture.spice

@@ -14,7 +14,7 @@ Eskarn function bench
 * form (make long-forms).
 
 .param state=0
-.param first_edge=8n bypass_dwell=22n dwell=16n max_step=8p
+.param first_edge=8n bypass_dwell=22n dwell=16n max_step=10p
 .csparam tran_stop={first_edge + bypass_dwell + 4 * dwell}
 .csparam tran_step={max_step}
 .include $ROOT/bench/fixture.spice

@@ -15,7 +15,7 @@ Eskarn protect bench
 * and the time step are in braces so that --at can restore the long form.
 
 .param state=0
-.param ramp=1n dwell=10n periods=8 max_step=8p
+.param ramp=1n dwell=10n periods=8 max_step=10p
 .param amplitude_10dbm={sqrt(0.4 * pwr(10, 10 / 10))}
 .param amplitude_16dbm={sqrt(0.4 * pwr(10, 16 / 10))}
 .csparam tran_stop={2 * dwell}

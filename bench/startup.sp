@@ -11,9 +11,9 @@ Eskarn startup bench
 * read the same small current twice, so no figure is printed when the final
 * supply current is below half its 13.3 mA budget, and the run fails. Every
 * current has settled to a few parts in 1e5 by 16 us, so the final values are
-* taken at 20 us, and --at final_time=40u restores the long form.
+* taken at 16 us, and --at final_time=40u restores the long form.
 
-.param state=0 final_time=20u
+.param state=0 final_time=16u
 .csparam tran_stop={final_time}
 .include $ROOT/bench/fixture.spice
 

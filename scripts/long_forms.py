@@ -38,14 +38,14 @@ LOGS = {"compress": "post.log", "function": "post.log", "model": "command.log", 
 
 SHAPES = {
     "compress": ("16 levels of 10 ns from -34 dBm, 4 ps steps, 160 ns",
-                 "13 levels of 6 ns from -32 dBm, 8 ps steps, 78 ns"),
+                 "13 levels of 6 ns from -32 dBm, 10 ps steps, 78 ns"),
     "function": ("state 0 for 30 ns, each other state for 25 ns, 4 ps steps, 155 ns",
-                 "state 0 for 8 ns, state 1 for 22 ns, each later state for 16 ns, 8 ps steps, 94 ns"),
+                 "state 0 for 8 ns, state 1 for 22 ns, each later state for 16 ns, 10 ps steps, 94 ns"),
     "model":    ("amplifier's tone in 14 levels of 10 ns from -32 dBm, 4 ps steps, 140 ns",
-                 "amplifier's tone in 13 levels of 6 ns from -32 dBm, 8 ps steps, 78 ns"),
+                 "amplifier's tone in 13 levels of 6 ns from -32 dBm, 10 ps steps, 78 ns"),
     "protect":  ("+10 and +16 dBm for 40 ns each, 4 ps steps, 80 ns",
-                 "+10 and +16 dBm for 10 ns each, 8 ps steps, 20 ns"),
-    "startup":  ("final currents at 40 us, 40 us", "final currents at 20 us, 20 us"),
+                 "+10 and +16 dBm for 10 ns each, 10 ps steps, 20 ns"),
+    "startup":  ("final currents at 40 us, 40 us", "final currents at 16 us, 16 us"),
 }
 
 

@@ -11,7 +11,7 @@ Eskarn model bench: amplifier alone, stepped tone
 * The tone's levels, dwell and time step stand ahead of the header, so that a
 * parameter given by --at overrides them and restores the long form (make
 * long-forms).
-.param first_dbm=-32 step_db=2 levels=13 dwell=6n max_step=8p
+.param first_dbm=-32 step_db=2 levels=13 dwell=6n max_step=10p
 .csparam tran_stop={levels * dwell}
 .csparam tran_step={max_step}
 
