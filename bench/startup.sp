@@ -11,10 +11,13 @@ Eskarn startup bench
 * read the same small current twice, so no figure is printed when the final
 * supply current is below half its 13.3 mA budget, and the run fails. Every
 * current has settled to a few parts in 1e5 by 16 us, so the final values are
-* taken at 16 us, and --at final_time=40u restores the long form.
+* taken at 16 us, and --at final_time=40u restores the long form. The run
+* goes 20 ns past that point, because a measure at the run's very end can
+* find nothing.
 
 .param state=0 final_time=16u
-.csparam tran_stop={final_time}
+.csparam final_at={final_time}
+.csparam tran_stop={final_time + 20n}
 .include $ROOT/bench/fixture.spice
 
 * ------------------------------------------------------------------------------
@@ -47,11 +50,11 @@ let lna = i(vlna)
 let buffer = supply - lna
 
 meas tran supply_early find supply at=12u
-meas tran supply_final find supply at=$&tran_stop
+meas tran supply_final find supply at=$&final_at
 meas tran lna_early find lna at=12u
-meas tran lna_final find lna at=$&tran_stop
+meas tran lna_final find lna at=$&final_at
 meas tran buffer_early find buffer at=12u
-meas tran buffer_final find buffer at=$&tran_stop
+meas tran buffer_final find buffer at=$&final_at
 
 let supply_error = 100 * abs(supply_early - supply_final) / supply_final
 let lna_error = 100 * abs(lna_early - lna_final) / lna_final
