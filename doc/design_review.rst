@@ -497,7 +497,7 @@ are not built yet, and each part stands in signoff/pending.
        range, and sections resized for the ratio of switch to arm
        resistance: series switches from 75 to 100 um, shunt switches of
        sections 2 to 5 from 20 to 30 um, pads set again.
-     - signoff/crossings.toml in the CI run of CIRUN: atten_total_db
+     - signoff/crossings.toml in the CI run of f0540f2: atten_total_db
        28.3 dB at ss_hot_low_rc_ret100p, atten_step_db 5.33 to 6.72 dB
        over the six crossings, the largest at ff_cold_high_rc_ret500p,
        atten_monotonic met; ``make crossings`` at ba36378
@@ -509,7 +509,7 @@ are not built yet, and each part stands in signoff/pending.
      - Block runs from the same extraction as the chain: the model bench
        excites eskarn_open at its Lg pins, each run with the whole macro.
        The macro's GDS depends on every leaf's GDS in the Makefile.
-     - model_s21_error_db in the CI run of CIRUN, MODELERR dB at worst in
+     - model_s21_error_db in the CI run of f0540f2, 0.064 dB at worst in
        every state at the four corners; the faults dead_startup and
        lna_source_via caught through the macro in the same run
        (doc/notes/model-macro.md)

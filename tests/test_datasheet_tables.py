@@ -217,3 +217,10 @@ def test_missing_or_garbled_model_log_fails(tmp_path):
     (tmp_path / "tt" / "command.log").write_text("s21_error_db = nonsense\n")
     with pytest.raises(SystemExit):
         datasheet_tables.model_block(LABEL, ["tt"], tmp_path, values)
+
+
+@pytest.mark.parametrize("figure, expected", [("model.s21_error_db", "model"),
+                                              ("model_small.s21_error_db", "model"),
+                                              ("sparam.s21_db", "extracted core")])
+def test_source_names_the_model_benches(figure, expected):
+    assert datasheet_tables.source({"figure": figure}) == expected

@@ -125,38 +125,41 @@ open.
 ## 3 Results
 
 The table below is spec/table.md of `signoff run signoff/eskarn.toml` in the
-clean-clone CI run of commit 8337862, 2026-12-25, over the four corners of the
+clean-clone CI run of commit f0540f2, 2026-12-25, over the four corners of the
 specification (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at
-1.98 V and -40 C). Every transistor row comes from the whole chain with all
-five cells simulated from their extracted layouts (capacitance only, with the
-lumped inductors attached). The rows model_s21_error_db and iip3_dbm come from
-the behavioural model, against the same transistors. The last three rows are
-the project's own, for the receive-off mode: M1's oxide peaks with EN low and
-+10 dBm at RFIN, with the pins at state 0 and at state 5, and the gain to the
-LNA input with the pins at state 0 against state 5. doc/datasheet.rst gives
-the figures at each corner.
+1.98 V and -40 C). Every transistor row comes from the whole chain with the
+macro eskarn_core simulated from its extracted layout (capacitance only, with
+the lumped inductors and the well diodes attached). The model rows
+(model_s21_error_db, iip3_dbm and the project's own model_small_s21_error_db,
+the small-signal part on which the model fault reruns) come from the
+behavioural model, against the same transistors. The three receive-off rows
+are the project's own: M1's oxide peaks with EN low and +10 dBm at RFIN, with
+the pins at state 0 and at state 5, and the gain to the LNA input with the
+pins at state 0 against state 5. doc/datasheet.rst gives the figures at each
+corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, 0 dB state | at least 10 | 15.042 | dB | ss_hot state=0 | 15.042 | 18.363 | met |
-| Noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 4.403 | dB | ss_hot state=0 | 1.8342 | 4.403 | met |
-| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -13.421 | dB | ss_hot state=1 | -30.663 | -13.421 | met |
-| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 39.618 |  | ff_cold state=0 | 39.618 | 7129.5 | met |
-| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 6.6291 | dB | ss_hot | 5.3771 | 6.6291 | met |
-| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 30.056 | dB | ss_hot | 30.056 | 30.733 | met |
-| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.3771 | dB | ff_cold | 5.3771 | 5.9574 | met |
-| Least gain step over a fixed-seed mismatch run | at least 0 | 5.633 | dB | tt sample 16 | 5.633 | 5.996 | met |
-| Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state | at least -24 | -18.205 | dBm | ss_cold state=0 | -18.205 | -16.394 | met |
+| S21 at 2.45 GHz, 0 dB state | at least 10 | 14.934 | dB | ss_hot state=0 | 14.934 | 18.436 | met |
+| Noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 4.6294 | dB | ss_hot state=0 | 1.952 | 4.6294 | met |
+| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -13.687 | dB | ss_hot state=1 | -26.897 | -13.687 | met |
+| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 42.36 |  | ff_cold state=0 | 42.36 | 4615.4 | met |
+| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 6.5348 | dB | ss_hot | 5.6567 | 6.5348 | met |
+| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 30.521 | dB | tt | 30.521 | 31.076 | met |
+| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.6567 | dB | ff_cold | 5.6567 | 6.1101 | met |
+| Least gain step over a fixed-seed mismatch run | at least 0 | 5.9436 | dB | tt sample 9 | 5.9436 | 6.1398 | met |
+| Input 1 dB compression point from a single-tone transient at 2.45 GHz, 0 dB state | at least -24 | -18.119 | dBm | ss_cold state=0 | -18.119 | -16.426 | met |
 | Supply power, enabled, 0 dB state | at least 0, at most 30 | 25.537 | mW | tt | 25.537 | 25.537 | met |
-| Supply current error 2 us after a 10 us supply ramp, against its final value | at least 0, at most 5 | 0.00070973 | % | ss_cold | 0.00070973 | 0.0018467 | met |
-| Tone gain of the whole chain in a transient, 0 dB state, typical corner | at least 10 | 16.426 | dB | tt | 16.426 | 16.426 | met |
-| Tone gain of the whole chain in a transient, 0 dB state | at least 10 | 15.02 | dB | ss_hot | 15.02 | 18.362 | met |
-| Model against transistors, magnitude of the S21 difference at 2.45 GHz, each state | at least 0, at most 0.5 | 0.0012758 | dB | tt | 0.0012758 | 0.077043 | met |
-| Noise figure at 2.45 GHz, 0 dB state, typical corner | at most 4.5 | 3.1225 | dB | tt state=0 | 3.1225 | 3.1225 | met (stretch) |
-| Input third-order intercept of the model, two tones near 2.45 GHz | at least -10 | -9.4572 | dBm | ff_cold | -9.4572 | -7.5462 | met (stretch) |
-| M1's peak gate-to-source voltage, EN low, +10 dBm available at RFIN, pins at state 0 and 5 | at least 0, at most 1.95 | 0.096421 | V | ss_hot state=0 | 0.096421 | 0.34925 | met |
-| M1's peak gate-to-drain voltage, EN low, +10 dBm available at RFIN, pins at state 0 and 5 | at least 0, at most 1.95 | 1.3441 | V | ff_cold state=0 | 0.88008 | 1.3441 | met |
+| Supply current error 2 us after a 10 us supply ramp, against its final value | at least 0, at most 5 | 1.1182e-05 | % | ff_cold | 1.1182e-05 | 0.00029062 | met |
+| Tone gain of the whole chain in a transient, 0 dB state, typical corner | at least 10 | 16.444 | dB | tt | 16.444 | 16.444 | met |
+| Tone gain of the whole chain in a transient, 0 dB state | at least 10 | 14.9 | dB | ss_hot | 14.9 | 18.418 | met |
+| Model against transistors, magnitude of the S21 difference at 2.45 GHz, each state | at least 0, at most 0.5 | 0.00017947 | dB | ss_cold | 0.00017947 | 0.06421 | met |
+| Noise figure at 2.45 GHz, 0 dB state, typical corner | at most 4.5 | 3.2861 | dB | tt state=0 | 3.2861 | 3.2861 | met (stretch) |
+| Input third-order intercept of the model, two tones near 2.45 GHz | at least -10 | -9.5218 | dBm | ff_cold | -9.5218 | -7.4349 | met (stretch) |
+| M1's peak gate-to-source voltage, EN low, +10 dBm available at RFIN, pins at state 0 and 5 | at least 0, at most 1.95 | 0.09034 | V | ss_hot state=0 | 0.09034 | 0.34528 | met |
+| M1's peak gate-to-drain voltage, EN low, +10 dBm available at RFIN, pins at state 0 and 5 | at least 0, at most 1.95 | 1.3425 | V | ff_cold state=5 | 0.87735 | 1.3425 | met |
 | Gain to the LNA input with EN low, pins at state 0 against state 5 | at least 0, at most 0.5 | 0.0006 | dB | ss_cold | 0.0006 | 0.0009 | met |
+| Model against transistors, S21 difference at 2.45 GHz, each state, small-signal runs alone | at least 0, at most 0.5 | 0.00017947 | dB | ss_cold | 0.00017947 | 0.06421 | met |
 
 The package configuration (signoff/package.toml) holds the rows below at tt,
 ss_hot and ff_cold, each with VSS at 0 and 0.5 nH, the three attenuator returns
@@ -165,18 +168,33 @@ spec/table.md from the same CI run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, 0 dB state | at least 10 | 14.693 | dB | ss_hot_vss500p state=0 | 14.693 | 18.582 | met |
-| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -13.265 | dB | ss_hot_vss0 state=1 | -31.384 | -13.265 | met |
-| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 24.738 |  | ff_cold_vss500p state=0 | 24.738 | 35494 | met |
-| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 5.1917 | dB | ff_cold_vss500p | 5.1917 | 6.6661 | met |
-| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 29.249 | dB | ss_hot_ret100p | 29.249 | 30.845 | met |
-| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.1917 | dB | ff_cold_vss500p | 5.1917 | 5.9061 | met |
+| S21 at 2.45 GHz, 0 dB state | at least 10 | 14.596 | dB | ss_hot_vss500p state=0 | 14.596 | 18.666 | met |
+| Worst S11 over 2.4 to 2.5 GHz, each of the six states | at most -10 | -13.525 | dB | ss_hot_vss0 state=1 | -27.174 | -13.525 | met |
+| Least Rollett K over 0.5 to 10 GHz, each of the six states | at least 1 | 24.989 |  | ff_cold_vss500p state=0 | 24.989 | 21991 | met |
+| Each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 6.5678 | dB | ss_hot_vss0 | 5.4632 | 6.5678 | met |
+| Gain of state 0 less gain of state 5 at 2.45 GHz | at least 28 | 29.766 | dB | ss_hot_ret100p | 29.766 | 31.553 | met |
+| Least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.4632 | dB | ff_cold_vss500p | 5.4632 | 6.064 | met |
 
-That CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, nothing
-else running) took 18 min 44 s of wall time, and each configuration ended as
-below. A confirming run of commit 231211e, which changed no circuit, bench or
-configuration, took 19 min 6 s with the same verdicts. signoff/pending lists only parts of the next revision that are not
-built yet.
+The crossings configuration (signoff/crossings.toml) holds the rows below at
+its six crossings: ss at 1.62 V and -40 C with low passives, ff at 1.62 V and
+85 C with high ones, and ss at 1.62 V and 85 C with low passives and ff at
+1.98 V and -40 C with high ones, each of the last two with VSSA, VSSB and VSSC
+at 0.1 and at 0.5 nH. The compress and startup rows run at the first two. The
+table is its spec/table.md from the same CI run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| LNA core: noise figure at 2.45 GHz from .noise, 0 dB state | at least 0, at most 6 | 4.3683 | dB | ss_hot_low_rc_ret500p state=0 | 2.0255 | 4.3683 | met |
+| Attenuator and drivers: each of the five gain steps at 2.45 GHz | at least 5, at most 7 | 6.7211 | dB | ff_cold_high_rc_ret500p | 5.3277 | 6.7211 | met |
+| Attenuator and drivers: gain of state 0 less gain of state 5 | at least 28 | 28.285 | dB | ss_hot_low_rc_ret100p | 28.285 | 32.114 | met |
+| Attenuator and drivers: least of the five gain steps, positive when gain falls monotonically | at least 0 | 5.3277 | dB | ss_hot_low_rc_ret100p | 5.3277 | 5.8998 | met |
+| Buffer: input 1 dB compression point of the chain, 0 dB state | at least -24 | -16.416 | dBm | ss_cold_low_rc state=0 | -16.416 | -15.5 | met |
+| Bias: supply current error 2 us after a 10 us supply ramp | at least 0, at most 5 | 0 | % | ss_cold_low_rc | 0 | 0.00034302 | met |
+
+That CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores and
+nothing else running) took 17 min 22 s of wall time, and each configuration
+ended as below. signoff/pending lists only parts of the next revisions that
+are not built yet.
 
 | Configuration | Last line |
 |---|---|
@@ -186,6 +204,7 @@ built yet.
 | signoff/buffer.toml | SIGNOFF PASS buffer: 5 passed; not applicable: lef, rebuilt, goals, faults |
 | signoff/crossings.toml | SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
 | signoff/eskarn.toml | SIGNOFF PASS eskarn: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+| signoff/eskarn_core.toml | SIGNOFF PASS eskarn_core: 6 passed; not applicable: rebuilt, goals, faults |
 | signoff/lna_core.toml | SIGNOFF PASS lna_core: 6 passed; not applicable: lef, rebuilt, goals |
 | signoff/package.toml | SIGNOFF PASS package: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults |
 | signoff/sw_driver.toml | SIGNOFF PASS sw_driver: 5 passed; not applicable: lef, rebuilt, goals, faults |

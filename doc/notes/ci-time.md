@@ -235,3 +235,39 @@ against its long form in doc/notes/long-forms.md. Its peaks agree within 4 mV,
 while its supply current, a few hundred nA to 2 uA, is still settling at the
 end of a 10 ns level (0.0019 mA against 0.0008 mA at +16 dBm in the long
 form), which no row judges.
+
+## 7 The chain on the macro
+
+With the chain on the macro's extraction, the model bench's block runs on the
+whole macro (its amplifier's stepped tone now carries the attenuator and the
+drivers, 170 s of CPU against 84 s), the macro's own configuration
+(signoff/eskarn_core.toml, DRC, LVS, LEF and four sparam runs) and four more
+crossings, a clean-clone CI run of commit c62f25b ended after 18 min 7 s
+with driver_ignores_en not caught (note Planted faults through the macro).
+With that fault moved onto the macro's layout, the run of commit 7aad7e9 was
+green but took 20 min 53 s, past the 20-minute limit. The chain's configuration took 1064 s of it
+(rows 835 s, faults 228 s) and the package range 157 s after it, while the
+side lane had ended 6 min before the chain and idled.
+
+Three cuts followed, each a shorter transient and no dropped bench, row,
+corner or fault:
+
+| Cut | Before | After |
+|---|---|---|
+| model fault | reruns the whole model bench at four corners | aimed at model_small_s21_error_db, whose bench is the model bench's small-signal part (30 s at tt against 216 s) |
+| tone transients (compress, function, protect, the model's amplifier tone) | 8 ps steps | 10 ps steps |
+| startup bench | final values at 20 us | final values at 16 us, the run going 20 ns past |
+
+The step cut took compress at tt from 207 s to 170 s of CPU and function from
+231 s to 203 s (`signoff sim signoff/eskarn.toml compress function --corner
+tt`, one core a run), and moved gain_db by -0.035 dB in both. A first run of
+the 16 us form ended its transient exactly at the measure's point, where the
+measure found nothing, so every startup run of that CI run (commit d240595,
+17 min 5 s) gave no figure and dead_startup could not be judged. The run now
+goes 20 ns past the point. make long-forms checks every shortened bench
+against its long form (doc/notes/long-forms.md).
+
+The clean-clone CI run of commit f0540f2 with the three cuts was green in
+17 min 22 s, all ten configurations SIGNOFF PASS and all four faults caught.
+The lanes are as in section 6, and signoff/eskarn_core.toml runs in the side
+lane with the other cell configurations (66 s in the run of 7aad7e9).
