@@ -85,6 +85,12 @@ def figures(out, bench):
     return values
 
 
+def failures(log):
+    """The lines of a signoff sim log that name a run without a figure."""
+    return [line.strip() for line in log.read_text().splitlines()
+            if "ngspice:" in line and not line.startswith("row ")]
+
+
 # ------------------------------------------------------------------------------
 # Note
 # ------------------------------------------------------------------------------
@@ -103,9 +109,9 @@ def main(argv=None):
              args.out / f"{bench}_{form}.log") for bench, form in runs]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip(runs, pool.map(simulate, jobs)))
-    failed = [f"{bench} {form}" for (bench, form), (_, _, status) in results.items() if status != 0]
-    if failed:
-        raise SystemExit(f"long_forms: signoff sim failed for {', '.join(failed)}; see {args.out}")
+    # A run that failed keeps its place in the note, with what signoff printed
+    failed = {(bench, form): failures(log) for ((bench, form), (_, _, status)), (_, log)
+              in zip(results.items(), jobs) if status != 0}
 
     print("Each shortened transient keeps its method and is read by the same code. The forms are as follows.")
     print()
@@ -125,10 +131,20 @@ def main(argv=None):
         print(f"| {bench} | CPU time (s) | {results[bench, 'long'][0]:.0f} | {results[bench, 'short'][0]:.0f} "
               f"| {results[bench, 'short'][0] - results[bench, 'long'][0]:+.0f} |")
         for name in FIGURES[bench]:
+            if name not in long and name not in short:
+                raise SystemExit(f"long_forms: {bench} printed no {name} in either form")
             if name not in long or name not in short:
-                raise SystemExit(f"long_forms: {bench} printed no {name}")
+                cells = [f"{max(form[name]):.4f}" if name in form else "no figure" for form in (long, short)]
+                print(f"| {bench} | {name} | {cells[0]} | {cells[1]} | |")
+                continue
             before, after = max(long[name]), max(short[name])
             print(f"| {bench} | {name} | {before:.4f} | {after:.4f} | {after - before:+.4f} |")
+    print()
+    print("Runs that gave no figure:")
+    for (bench, form), lines in failed.items():
+        print(f"- {bench}, {form} form: " + (" ".join(lines) or "signoff sim exited non-zero"))
+    if not failed:
+        print("none")
     print()
     print("The commands were as follows, each at the corner above.")
     print()
