@@ -913,9 +913,9 @@ datasheet``.
 
 The sparam and steps testbenches were also run with each ground bond swept
 alone from 0 to 0.5 nH in steps of 0.1 nH, at the four corners of section 5,
-with atten, lna_core and bias from their extracted layouts (``make grounds``,
-recorded in the note Ground inductance sweep at commit db0b306, 2026-12-24,
-whose tree then differed only in generated notes). Every row met its limit at
+with the chain on the macro's extraction (``make grounds``, note Ground
+inductance sweep, at commit e244e8e, whose tree then differed only in the
+notes that the same make session had written). Every row met its limit at
 every point of the sweep. The table below gives the worst value of each row
 over the corners, the six states and the six bond values.
 
@@ -930,29 +930,29 @@ over the corners, the six states and the six bond values.
      - Worst step, least to greatest (dB)
      - Least total (dB)
    * - VSS
-     - 14.8
-     - -13.3
-     - 23.9
-     - 5.20 to 6.68
-     - 29.7
+     - 14.6
+     - -13.5
+     - 25.0
+     - 5.46 to 6.57
+     - 30.1
    * - VSSA
-     - 15.1
-     - -13.2
-     - 41.5
-     - 5.34 to 6.67
-     - 30.0
-   * - VSSB
-     - 15.1
-     - -13.3
-     - 41.5
-     - 5.38 to 6.64
-     - 29.0
-   * - VSSC
-     - 15.1
+     - 14.9
      - -13.4
-     - 41.5
-     - 5.38 to 6.64
-     - 30.0
+     - 42.4
+     - 5.59 to 6.58
+     - 30.5
+   * - VSSB
+     - 14.9
+     - -13.5
+     - 42.4
+     - 5.46 to 6.59
+     - 29.5
+   * - VSSC
+     - 14.9
+     - -13.7
+     - 42.4
+     - 5.66 to 6.54
+     - 30.4
 
 Before the switches moved into isolated wells, the same sweep met every row
 only with VSS from 0.1 to 0.2 nH and VSSB from 0.2 to 0.4 nH, at tt and

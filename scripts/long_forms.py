@@ -77,16 +77,24 @@ def figures(out, bench):
         raise SystemExit(f"long_forms: no run of {bench} under {out}")
     values = {}
     for line in "\n".join(log.read_text() for log in logs).splitlines():
-        name, _, number = line.partition(" = ")
+        # a measure prints its point after the value ("name = value at= time")
+        name, _, number = line.partition("=")
         try:
-            values.setdefault(name.strip(), []).append(float(number))
-        except ValueError:
+            value = float(number.split()[0])
+        except (ValueError, IndexError):
             continue
+        values.setdefault(name.strip(), []).append(value)
     return values
+
+
+def shown(value):
+    return f"{value:.4f}" if value == 0 or abs(value) >= 0.01 else f"{value:.3g}"
 
 
 def failures(log):
     """The lines of a signoff sim log that name a run without a figure."""
+    if not log.is_file():
+        return [f"{log} is missing"]
     return [line.strip() for line in log.read_text().splitlines()
             if "ngspice:" in line and not line.startswith("row ")]
 
@@ -101,17 +109,22 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--out", type=Path, default=Path("build/long-forms"))
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the runs already in --out and simulate nothing; no CPU time is given")
     args = parser.parse_args(argv)
 
     args.out.mkdir(parents=True, exist_ok=True)
     runs = [(bench, form) for bench in LONG for form in ("long", "short")]
     jobs = [(command(args.config, bench, form, args.corner, args.out / f"{bench}_{form}"),
              args.out / f"{bench}_{form}.log") for bench, form in runs]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip(runs, pool.map(simulate, jobs)))
+    if args.reuse:
+        results = {run: (None, None, 0 if (args.out / f"{run[0]}_{run[1]}").is_dir() else 1) for run in runs}
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = dict(zip(runs, pool.map(simulate, jobs)))
     # A run that failed keeps its place in the note, with what signoff printed
     failed = {(bench, form): failures(log) for ((bench, form), (_, _, status)), (_, log)
-              in zip(results.items(), jobs) if status != 0}
+              in zip(results.items(), jobs) if status != 0 or failures(log)}
 
     print("Each shortened transient keeps its method and is read by the same code. The forms are as follows.")
     print()
@@ -128,17 +141,21 @@ def main(argv=None):
     print("|---|---|---|---|---|")
     for bench in LONG:
         long, short = figures(args.out / f"{bench}_long", bench), figures(args.out / f"{bench}_short", bench)
-        print(f"| {bench} | CPU time (s) | {results[bench, 'long'][0]:.0f} | {results[bench, 'short'][0]:.0f} "
-              f"| {results[bench, 'short'][0] - results[bench, 'long'][0]:+.0f} |")
+        if args.reuse:
+            print(f"| {bench} | CPU time (s) | not measured | not measured | |")
+        else:
+            print(f"| {bench} | CPU time (s) | {results[bench, 'long'][0]:.0f} | {results[bench, 'short'][0]:.0f} "
+                  f"| {results[bench, 'short'][0] - results[bench, 'long'][0]:+.0f} |")
         for name in FIGURES[bench]:
             if name not in long and name not in short:
                 raise SystemExit(f"long_forms: {bench} printed no {name} in either form")
             if name not in long or name not in short:
-                cells = [f"{max(form[name]):.4f}" if name in form else "no figure" for form in (long, short)]
+                cells = [shown(max(form[name])) if name in form else "no figure" for form in (long, short)]
                 print(f"| {bench} | {name} | {cells[0]} | {cells[1]} | |")
                 continue
             before, after = max(long[name]), max(short[name])
-            print(f"| {bench} | {name} | {before:.4f} | {after:.4f} | {after - before:+.4f} |")
+            change = after - before
+            print(f"| {bench} | {name} | {shown(before)} | {shown(after)} | {'+' if change >= 0 else ''}{shown(change)} |")
     print()
     print("Runs that gave no figure:")
     for (bench, form), lines in failed.items():
