@@ -125,3 +125,13 @@ At tt, `signoff sim signoff/eskarn.toml model model_small --corner tt`
 (uncommitted tree on top of ba36378) gave the same s21_error_db from both,
 0.0009 to 0.033 dB, with the whole bench taking 216 s and the small-signal
 part 30 s.
+
+## 5 Leaves outside the macro
+
+With the macro listed, a bench that places a leaf outside it still simulates
+the leaf's own extraction: `signoff sim signoff/eskarn.toml atten --corner tt`
+at commit ea29de0, whose deck wires atten and sw_driver through `attenuator`,
+ran with "atten, extracted by Magic" and "sw_driver, extracted by Magic" in
+its cell file. The leaves' own keys could therefore have served the block
+runs too. The bench keeps the macro, so that its blocks and the chain are one
+netlist with the macro's wiring in both.
