@@ -123,8 +123,11 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = dict(zip(runs, pool.map(simulate, jobs)))
     # A run that failed keeps its place in the note, with what signoff printed
-    failed = {(bench, form): failures(log) for ((bench, form), (_, _, status)), (_, log)
-              in zip(results.items(), jobs) if status != 0 or failures(log)}
+    failed = {}
+    for (run, (_, _, status)), (_, log) in zip(results.items(), jobs):
+        lines = failures(log)
+        if status != 0 or lines:
+            failed[run] = lines
 
     print("Each shortened transient keeps its method and is read by the same code. The forms are as follows.")
     print()
