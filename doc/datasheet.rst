@@ -227,7 +227,9 @@ The project's own runs add the limits below.
        1.95 V at two corners (section 7); with EN high, state 0 was run up
        to -8 dBm only, and states 1 to 4 not at all. With EN low the IP
        sits in state 5 whatever the pins say, and M1's gate oxide stays
-       within 1.95 V up to +16 dBm (section 6)
+       within 1.95 V up to +16 dBm (section 6); from +10 dBm in state 5 a
+       junction of section 2 is forward biased beyond the models' range
+       (section 7)
    * - Control pins and EN
      - simulated between VSS and VDD only
    * - ESD
@@ -693,9 +695,8 @@ barely conduct even there. M1's peaks move by less than 1 mV.
 -------------------------
 
 With EN tied to VDD the start-up branch brings the reference up during the
-supply ramp (section 11). Raising EN after the supply is up starts it as
-well, and the supply current 0.1 ms after EN rises equals the enabled current
-of the power row (section 10).
+supply ramp (section 11). Raising EN after the supply is up has not been run
+on the current macro; the powerdown testbench of section 10 does so.
 
 Each driver passes an EN edge to its SER and SHU outputs within 0.40 to
 0.70 ns (from EN's mid-point to the outputs', into driver 1's load of three
@@ -750,14 +751,18 @@ on the macro's extraction). The figures at each corner are given below.
      - -1.59 to +1.67
 
 The strong-input limit is therefore +12.5 dBm at RFIN, set at ff_cold. RFIN's
-swing at +10 dBm is symmetric at every corner, so no junction on the line
-clamps it. The p-well of the bypass's input half and of section 1 is tied to
-VSSA through about 20 kohm and follows the line (design review table, section
-6, finding W2). With the bodies on the substrate the negative half was held
-near -0.8 to -1.0 V and the limit was +8.56 dBm at ss_hot. Between +10 and
-+16 dBm the peaks pass the 1.95 V up to which the kit's models are valid
-(section 4.2) at ss_hot and ss_cold, so the figures at the top of the sweep are
-extrapolations of the models. States 1 to 4 were not run at these levels.
+swing at +10 dBm is symmetric at every corner. The p-well of section 2 is tied
+straight to VSSA, so from +10 dBm in state 5, with EN high or low, the
+source-body junction of its series switch is forward biased on the negative
+half beyond the +0.3 V of the models' range, and the figures from +10 dBm up,
+those of section 6.2 included, are extrapolations of the models. The p-well of
+the bypass's input half and of section 1 is tied to VSSA through about 20 kohm
+and follows the line (design review table, section 6, finding W2). With the
+bodies on the substrate the negative half was held near -0.8 to -1.0 V and the
+limit was +8.56 dBm at ss_hot. Between +10 and +16 dBm the peaks pass the
+1.95 V up to which the kit's models are valid (section 4.2) at ss_hot and
+ss_cold, so the figures at the top of the sweep are extrapolations of the
+models. States 1 to 4 were not run at these levels.
 
 The same make run repeated the sweep with the ESD strings of section 14.3 at
 RFIN (``esd=1``). The compression point moved by at most 0.1 dB (12.8 dBm at
@@ -1062,43 +1067,17 @@ bonds move steps 3 to 5 by 0.3 to 0.6 dB whatever the switch sizes.
 10 Power-down current
 =====================
 
-The powerdown testbench ramps VDD to the corner's supply in 1 us with EN low
-and averages the supply current in a transient over 0.4 to 0.5 s and over 0.9
-to 1 s. The current is taken this late because the gates of M1 and its replica
-drift up on leakage for tens of ms after the ramp. EN then rises, and the
-enabled current is averaged 0.1 to 0.2 ms later. The figures below are from
-``make powerdown`` (note Power-down current, at commit 94e3ca4, 2026-12-24,
-whose tree then differed only in generated notes and plots), in
-state 0 with atten, lna_core and bias from their extracted layouts.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Corner
-     - Supply current, EN low (nA)
-     - Supply current, EN high (mA)
-   * - tt
-     - 14.5
-     - 14.2
-   * - ss_hot
-     - 20.9
-     - 12.5
-   * - ss_cold
-     - 4.77
-     - 8.99
-   * - ff_cold
-     - no figure
-     - no figure
-
-The ff_cold run stopped on a timestep too small during the supply ramp, which
-the attenuator's well diodes cause with this testbench's long time step
-(doc/notes/well-diode-convergence.md), so this revision has no power-down
-figure at ff_cold. The two averages with EN low agree to three digits at the
-other corners, so the current has settled. The enabled current at tt, 14.2 mA,
-matches the 25.53 mW of the power row at 1.8 V, and at the three corners that
-ran the reference starts when EN rises after the supply.
-No row of the specification covers the power-down current.
+The power-down current of the current macro, the supply current with EN low,
+has not been measured, and this datasheet gives no figure for it. The note
+Power-down current holds a run of an earlier revision, before the switch
+drivers took EN, and its figures do not describe this IP. ``make powerdown``
+measures it: the powerdown testbench ramps VDD to the corner's supply in 1 us
+with EN low and averages the supply current in a transient over 0.4 to 0.5 s
+and over 0.9 to 1 s, this late because the gates of M1 and its replica drift
+up on leakage for tens of ms after the ramp. EN then rises, and the enabled
+current is averaged 0.1 to 0.2 ms later. The supply current with EN high is
+that of the power row of section 5. No row of the specification covers the
+power-down current.
 
 11 Start-up
 ===========
@@ -1112,8 +1091,8 @@ follower with the bias. Every current has settled to a few parts in 1e5 by
 no figure when the final supply current is below half of its 13.3 mA budget,
 so a reference that never starts fails. In the run of section 5 (extracted
 core) the error stays far below the specification's limit of 5 % at every
-corner (row ``bias_settle_pct``). Raising EN after the supply is up also
-starts the reference, as section 10 shows.
+corner (row ``bias_settle_pct``). For EN raised after the supply, see
+section 6.3.
 
 12 Typical curves
 =================
