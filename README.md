@@ -194,7 +194,10 @@ table is its spec/table.md from the same CI run.
 That CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores and
 nothing else running) took 17 min 22 s of wall time, and each configuration
 ended as below. signoff/pending lists only parts of the next revisions that
-are not built yet.
+are not built yet. The later CI run of commit 7872630, which changed only the
+datasheet's text, was green on a clean clone with an empty HOME and 8 cores in
+19 min 58 s, with the same ten last lines; the cause of the longer time was not
+looked into.
 
 | Configuration | Last line |
 |---|---|
